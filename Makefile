@@ -5,7 +5,7 @@ DESIGN := designs/bgr.toml
 GDS := build/gds/bgr_cell.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install netlist layout check-layout signoff test clean
+.PHONY: all install netlist check-netlist layout check-layout signoff test clean
 
 all: install netlist layout check-layout signoff
 
@@ -20,6 +20,9 @@ $(VENV)/.installed: pyproject.toml
 # VIEWS FROM THE DESIGN POINT
 netlist: install
 	$(VENV)/bin/pavrefsizer netlist --design $(DESIGN) --out cells
+
+check-netlist: netlist
+	$(VENV)/bin/pavrefsizer check netlist --cells cells
 
 layout: $(GDS)
 

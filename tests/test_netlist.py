@@ -67,20 +67,6 @@ def test_r3_in_q2_base_lead(lines):
     assert users == {"XQ2", "XR3"}
 
 
-def test_multiplier(lines):
-    project = {line.split()[1] for line in lines if line.lower().startswith(".subckt")}
-    for line in lines:
-        if not line.startswith("X"):
-            continue
-        fields = line.split()
-        model = [field for field in fields if "=" not in field][-1]
-        multipliers = [field for field in fields if field.lower().startswith("m=")]
-        if model in project:
-            assert not multipliers, line
-        else:
-            assert multipliers in ([], ["m=1"]), line
-
-
 def test_sizes_in_si(lines):
     for fields in instances(lines, "R1"):
         assert fields[5:7] == ["w=1e-06", "l=5.11e-06"]

@@ -1,0 +1,6 @@
+.subckt unit a b vss
+XR1 a b vss rppd w=1e-06 l=5e-06
+.ends
+.SUBCKT Unit a b vss
+XR1 a b vss rhigh w=1e-06 l=5e-06
+.ends

@@ -1,0 +1,3 @@
+.subckt rppd a b vss
+XR1 a b vss rhigh w=1e-06 l=5e-06
+.ends

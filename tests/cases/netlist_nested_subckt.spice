@@ -1,0 +1,6 @@
+.subckt outer a b vss
+.subckt inner a b vss
+XR1 a b vss rppd w=1e-06 l=5e-06
+.ends
+Xi a b vss inner
+.ends

@@ -1,0 +1,4 @@
+.subckt unit a b vss
+XR1 rppd
+XR2
+.ends
