@@ -21,6 +21,8 @@ METALS = [(8, 0), (10, 0), (30, 0), (50, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0)]
 TEXT_DATATYPE = 25
 VSS = "vss"
+Q1_EMITTER = "ec"
+Q2_EMITTER = "e2"
 
 # One step of the kit's 5 nm manufacturing grid. A symmetric array puts both
 # centroids on the array centre exactly, and windows on their grid positions.
@@ -128,7 +130,8 @@ def net_windows(l2n, nets, emwind):
 
 # GRID
 def axis(values, size):
-    # coordinates closer than one window size belong to the same column or row
+    # Coordinates closer than one window size belong to the same column or row.
+    # The pitch is the median step, so that one stray window can't redefine the grid.
     clusters = [[values[0]]]
     for value in values[1:]:
         if value - clusters[-1][-1] > size:
@@ -138,7 +141,7 @@ def axis(values, size):
     if len(medians) == 1:
         return medians[0], 0, 1
     span = medians[-1] - medians[0]
-    steps = round(span / min(b - a for a, b in zip(medians, medians[1:])))
+    steps = round(span / statistics.median(b - a for a, b in zip(medians, medians[1:])))
     return medians[0], span / steps, steps + 1
 
 
@@ -159,7 +162,7 @@ def encloses(polygon, windows):
     return windows.inside(contour).count() == windows.count()
 
 
-def ring(l2n, vss_nets, layer, windows):
+def metal_ring(l2n, vss_nets, layer, windows):
     region = db.Region()
     for net in vss_nets:
         region += l2n.shapes_of_net(net, layer, True)
@@ -169,7 +172,36 @@ def ring(l2n, vss_nets, layer, windows):
     return None
 
 
+def ptap_ring(region, windows):
+    # The devices' own substrate rings merge into a mesh whose outer contour
+    # encloses the array too, so the guard ring is the one with a hole around
+    # every window.
+    for polygon in region.merged().each():
+        for hole in range(polygon.holes()):
+            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if windows.inside(inside).count() == windows.count():
+                return db.Region(polygon)
+    return None
+
+
 # CHECKS
+def labelled(nets, name, violations):
+    found = [net for net in nets if name in labels(net)]
+    if not found:
+        violations.append("no net is labelled %s" % name)
+    if len(found) > 1:
+        violations.append("%s is on %d separate nets" % (name, len(found)))
+    for net in found:
+        if len(labels(net)) > 1:
+            violations.append("%s is shorted to %s" % (name, ", ".join(sorted(labels(net) - {name}))))
+    return {net.cluster_id for net in found}
+
+
+def positions_text(places):
+    shown = ", ".join("column %d row %d" % place for place in places[:4])
+    return shown + (", ..." if len(places) > 4 else "")
+
+
 def inspect(path, k, ratio):
     report = Report(str(path))
     violations = report.violations
@@ -186,31 +218,20 @@ def inspect(path, k, ratio):
     report.windows = len(windows)
 
     # nets and groups
-    vss_nets = [net for net in nets if VSS in labels(net)]
-    vss_ids = {net.cluster_id for net in vss_nets}
-    if not vss_nets:
-        violations.append("no net is labelled %s" % VSS)
-    if len(vss_nets) > 1:
-        violations.append("%s is on %d separate nets" % (VSS, len(vss_nets)))
-    for net in vss_nets:
-        if len(labels(net)) > 1:
-            violations.append("%s is shorted to %s" % (VSS, ", ".join(sorted(labels(net) - {VSS}))))
-    groups = {}
-    for window in windows:
-        if window.net.cluster_id not in vss_ids:
-            groups.setdefault(window.net.cluster_id, []).append(window)
+    vss_ids = labelled(nets, VSS, violations)
+    q1_ids = labelled(nets, Q1_EMITTER, violations)
+    q2_ids = labelled(nets, Q2_EMITTER, violations)
     dummies = [window for window in windows if window.net.cluster_id in vss_ids]
-    report.dummies = len(dummies)
-
-    counts = sorted(len(group) for group in groups.values())
-    if counts != sorted([k, ratio * k]):
-        violations.append("emitter nets hold %s windows besides vss, expected %d (Q1) and %d (Q2)"
-                          % (" and ".join(map(str, counts)) or "no", k, ratio * k))
-    by_count = lambda count: [group for group in groups.values() if len(group) == count]
-    q1 = by_count(k)[0] if len(by_count(k)) == 1 else None
-    q2 = by_count(ratio * k)[0] if len(by_count(ratio * k)) == 1 else None
-    report.q1 = len(q1) if q1 else 0
-    report.q2 = len(q2) if q2 else 0
+    q1 = [window for window in windows if window.net.cluster_id in q1_ids - vss_ids]
+    q2 = [window for window in windows if window.net.cluster_id in q2_ids - vss_ids - q1_ids]
+    stray = len(windows) - len(dummies) - len(q1) - len(q2)
+    report.q1, report.q2, report.dummies = len(q1), len(q2), len(dummies)
+    if stray:
+        violations.append("%d windows are on a net that is not %s, %s or %s" % (stray, Q1_EMITTER, Q2_EMITTER, VSS))
+    if len(q1) != k:
+        violations.append("%s holds %d windows, expected %d (Q1)" % (Q1_EMITTER, len(q1), k))
+    if len(q2) != ratio * k:
+        violations.append("%s holds %d windows, expected %d (Q2)" % (Q2_EMITTER, len(q2), ratio * k))
 
     # positions
     width = max(polygon.bbox().width() for polygon in window_region.each())
@@ -236,14 +257,30 @@ def inspect(path, k, ratio):
             elif len(found) > 1:
                 violations.append("%d windows at column %d row %d" % (len(found), column, row))
 
-    # dummies on the outer ring of positions only
+    # Windows that overlap merge into one on the net, so they are counted
+    # from the drawn shapes.
+    merged = [polygon.bbox() for polygon in window_region.merged().each()]
+    if window_region.count() != len(merged):
+        drawn = [polygon.bbox() for polygon in window_region.each()]
+        for box in merged:
+            count = sum(1 for shape in drawn if box.contains(shape.center()))
+            if count > 1:
+                column, row = place(box.center().x, x0, pitch_x)[0], place(box.center().y, y0, pitch_y)[0]
+                violations.append("%d emitter windows overlap at column %d row %d" % (count, column, row))
+
+    # dummies on the outer ring of positions, and (8 - ratio) k more inside
+    inner_dummies = []
     for (column, row), found in sorted(occupants.items(), key=lambda item: (item[0][1], item[0][0])):
         outer = column in (0, columns - 1) or row in (0, rows - 1)
         dummy = all(window.net.cluster_id in vss_ids for window in found)
         if outer and not dummy:
             violations.append("outer position column %d row %d is not a dummy" % (column, row))
         if not outer and dummy:
-            violations.append("inner position column %d row %d is a dummy" % (column, row))
+            inner_dummies.append((column, row))
+    expected = max(columns - 2, 0) * max(rows - 2, 0) - k - ratio * k
+    if len(inner_dummies) != expected:
+        violations.append("%d inner positions are dummies, expected %d (%s)"
+                          % (len(inner_dummies), expected, positions_text(inner_dummies) or "none"))
 
     # Q1 in the centre unit
     inner_columns, inner_rows = columns - 2, rows - 2
@@ -272,14 +309,15 @@ def inspect(path, k, ratio):
             violations.append("%s centroid is off the array centre by (%s, %s) um" % (name, um(dx), um(dy)))
 
     # guard ring
-    metal_ring = ring(l2n, vss_nets, layers["metal1"], window_region)
-    ptap_ring = ring(l2n, vss_nets, layers["ptap"], window_region)
-    if metal_ring is None:
+    outline = window_region.merged()
+    metal = metal_ring(l2n, [net for net in nets if net.cluster_id in vss_ids], layers["metal1"], outline)
+    ptap = ptap_ring(layers["ptap"], outline)
+    if metal is None:
         violations.append("guard ring Metal1 on %s is not closed around the windows" % VSS)
-    if ptap_ring is None:
-        violations.append("guard ring Activ and pSD on %s is not closed around the windows" % VSS)
-    if metal_ring is not None and ptap_ring is not None:
-        contacts = layers["cont"].interacting(metal_ring).interacting(ptap_ring)
+    if ptap is None:
+        violations.append("guard ring Activ and pSD is not closed around the windows")
+    if metal is not None and ptap is not None:
+        contacts = layers["cont"].interacting(metal).interacting(ptap)
         if contacts.is_empty():
             violations.append("guard ring has no Cont between its Metal1 and its Activ")
 

@@ -40,7 +40,7 @@ COLLECTOR_X = 0.5
 BASE_X = -0.5
 EMITTER_X = 0.2
 # track centres above the lower row of a channel
-TRACK_Y = {"c1": 1.75, "c2": 2.30, "fb": 2.85, "b2": 3.40, "ec": 3.95, "e2": 4.50}
+TRACK_Y = {"c1": 1.75, "c2": 2.30, "fb": 2.85, "b2": 3.40, "ec": 3.95, "e2": 4.50, "vss": 5.05}
 TRUNK_ORDER = ["c1", "c2", "fb", "b2", "ec", "e2"]
 TRUNK_WIDTH = 0.5
 TRUNK_PITCH = 1.0
@@ -111,18 +111,55 @@ def points_along(start, stop, pitch):
 
 
 # ARRAY ROLES
+UNITS_PER_SIDE = 3
+RATIO_MAX = UNITS_PER_SIDE * UNITS_PER_SIDE - 1
+
+
+# The R2 low-discrepancy sequence uses the plastic number. Ranking positions by
+# it spreads any count of picks evenly over a unit of any size.
+PLASTIC = 1.324717957244746
+
+
+def spread_rank(x, y):
+    return ((0.5 + x / PLASTIC + y / PLASTIC ** 2) % 1, y, x)
+
+
 def roles(design):
     array = design["array"]
-    columns = array["unit_columns"] * 3 + 2
-    rows = array["unit_rows"] * 3 + 2
+    unit_columns, unit_rows = array["unit_columns"], array["unit_rows"]
+    k, ratio = array["k"], array["ratio"]
+    if k != unit_columns * unit_rows:
+        raise ValueError("array.k = %d does not fill one %d x %d unit" % (k, unit_columns, unit_rows))
+    if not 1 <= ratio <= RATIO_MAX:
+        raise ValueError("array.ratio = %d cannot be drawn, the %d units around Q1 hold 1 to %d times k"
+                         % (ratio, RATIO_MAX, RATIO_MAX))
+    if ratio * k % 2:
+        raise ValueError("array.ratio x array.k = %d Q2 devices cannot sit in pairs about the array centre"
+                         % (ratio * k))
+    columns = unit_columns * UNITS_PER_SIDE + 2
+    rows = unit_rows * UNITS_PER_SIDE + 2
     grid = {}
     for column in range(columns):
         for row in range(rows):
             if column in (0, columns - 1) or row in (0, rows - 1):
                 grid[column, row] = "dummy"
                 continue
-            unit = ((column - 1) // array["unit_columns"], (row - 1) // array["unit_rows"])
-            grid[column, row] = "q1" if unit == (1, 1) else "q2"
+            unit = ((column - 1) // unit_columns, (row - 1) // unit_rows)
+            grid[column, row] = "q1" if unit == (1, 1) else "dummy"
+
+    # Q2 takes mirrored pairs about the array centre, so its centroid is exact.
+    # The first unit of each pair picks by spread rank and its mirror copies it.
+    first_units = [(0, 0), (1, 0), (2, 0), (0, 1)]
+    local = sorted(((x, y) for x in range(unit_columns) for y in range(unit_rows)),
+                   key=lambda point: spread_rank(*point))
+    pairs = ratio * k // 2
+    for index, (unit_x, unit_y) in enumerate(first_units):
+        count = pairs // len(first_units) + (1 if index < pairs % len(first_units) else 0)
+        for x, y in local[:count]:
+            column = 1 + unit_x * unit_columns + x
+            row = 1 + unit_y * unit_rows + y
+            grid[column, row] = "q2"
+            grid[columns - 1 - column, rows - 1 - row] = "q2"
     return columns, rows, grid
 
 
@@ -190,6 +227,7 @@ def build(design):
     draw.text(METAL1, "vss", ring_left, (ring_bottom + ring_top) / 2)
 
     # DUMMY TIES
+    tracks = {}
     for (column, row), role in grid.items():
         if role != "dummy":
             continue
@@ -201,11 +239,16 @@ def build(design):
             draw.box(METAL1, x - EMITTER_M1_HALF_WIDTH, y + COLLECTOR_TOP, x + EMITTER_M1_HALF_WIDTH, ring_top)
         elif column == 0:
             draw.box(METAL1, ring_left, y + BASE_BOTTOM, x - BASE_BAR_HALF_WIDTH, y + BASE_BAR_TOP)
-        else:
+        elif column == columns - 1:
             draw.box(METAL1, x + BASE_BAR_HALF_WIDTH, y + BASE_BOTTOM, ring_right, y + BASE_BAR_TOP)
+        else:
+            # an inner dummy, where Q2 takes fewer than eight units: base lead down to a vss track
+            track_y = y - pitch_y + TRACK_Y["vss"]
+            draw.box(METAL1, x + BASE_X - STRIP / 2, track_y - PAD / 2, x + BASE_X + STRIP / 2, y + BASE_BAR_TOP)
+            draw.via_stack(x + BASE_X, track_y, 1, 3)
+            tracks.setdefault((row - 1, "vss"), []).append(x + BASE_X)
 
     # DEVICE STUBS
-    tracks = {}
     for (column, row), role in grid.items():
         if role == "dummy":
             continue
@@ -234,6 +277,11 @@ def build(design):
     trunk_span = {net: [] for net in TRUNK_ORDER}
 
     def track(net, track_y, xs):
+        if net == "vss":
+            # vss tracks end on the guard ring
+            draw.box(METAL3, ring_left - PAD / 2, track_y - TRACK / 2, max(xs) + PAD / 2, track_y + TRACK / 2)
+            draw.via_stack(ring_left, track_y, 1, 3)
+            return
         draw.box(METAL3, trunk_x[net] - TRUNK_WIDTH / 2, track_y - TRACK / 2, max(xs) + PAD / 2, track_y + TRACK / 2)
         draw.square(VIA3, trunk_x[net], track_y, VIA)
         trunk_span[net].append(track_y)
@@ -300,14 +348,22 @@ def build(design):
             draw.box(METAL2, x_a - PAD / 2, track_y - PAD / 2, x_b + PAD / 2, track_y + PAD / 2)
         first, last = segments[0], segments[-1]
         last_side = "top" if len(segments) % 2 == 1 else "bottom"
-        terminals = [(ends[name][0], first[0], first[1]),
-                     (ends[name][1], last[0], last[2] if last_side == "top" else last[1])]
-        for net, x, pad_y in terminals:
-            if net == "vss":
-                draw.box(METAL1, x - STRIP / 2, pad_y - 0.15, x + STRIP / 2, ring_bottom)
+        terminals = [(ends[name][0], first[0], first[1], "bottom"),
+                     (ends[name][1], last[0], last[2] if last_side == "top" else last[1], last_side)]
+        for net, x, pad_y, side in terminals:
+            target_y, level = (ring_bottom, 1) if net == "vss" else (terminal_y[net], 3)
+            if net != "vss":
+                terminal_x[net].append(x)
+            if (target_y > pad_y) == (side == "top"):
+                stub(x, pad_y, target_y, level)
                 continue
-            stub(x, pad_y, terminal_y[net], 3)
-            terminal_x[net].append(x)
+            # The target lies across the segment body, so the lead rises to
+            # Metal4 at the pad and crosses over the body and the straps.
+            pad_centre = pad_y + (0.15 if side == "bottom" else -0.15)
+            draw.via_stack(x, pad_centre, 1, 4)
+            draw.box(METAL4, x - STRIP / 2, min(pad_centre, target_y) - PAD / 2,
+                     x + STRIP / 2, max(pad_centre, target_y) + PAD / 2)
+            draw.via_stack(x, target_y, level, 4)
 
     for net, xs in terminal_x.items():
         track(net, terminal_y[net], xs)
@@ -317,8 +373,7 @@ def build(design):
             continue
         low, high = min(spans) - TRUNK_WIDTH, max(spans) + TRUNK_WIDTH
         draw.box(METAL4, trunk_x[net] - TRUNK_WIDTH / 2, low, trunk_x[net] + TRUNK_WIDTH / 2, high)
-        if net in ("c1", "c2", "fb"):
-            draw.text(METAL4, net, trunk_x[net], high - TRUNK_WIDTH / 2)
+        draw.text(METAL4, net, trunk_x[net], high - TRUNK_WIDTH / 2)
 
     return layout
 

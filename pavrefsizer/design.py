@@ -2,9 +2,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-# One unit of the 3 x 3 array is Q1 and the other eight are Q2
+# One unit of the 3 x 3 array is Q1, and Q2 takes 1 to 8 units' worth of the other eight
 UNITS_PER_SIDE = 3
-ARRAY_RATIO = UNITS_PER_SIDE * UNITS_PER_SIDE - 1
+RATIO_MAX = UNITS_PER_SIDE * UNITS_PER_SIDE - 1
 
 
 class DesignError(ValueError):
@@ -152,7 +152,7 @@ def load(path):
     # ARRAY
     array = Array(
         k=read.integer("array.k"),
-        ratio=read.integer("array.ratio", least=2),
+        ratio=read.integer("array.ratio"),
         unit_columns=read.integer("array.unit_columns"),
         unit_rows=read.integer("array.unit_rows"),
         device=read.text("array.device"),
@@ -166,10 +166,10 @@ def load(path):
             f"must fill one {array.unit_columns} x {array.unit_rows} unit, "
             f"got {array.k}",
         )
-    if array.ratio != ARRAY_RATIO:
+    if array.ratio > RATIO_MAX:
         raise read.fail(
             "array.ratio",
-            f"must be {ARRAY_RATIO} for the {UNITS_PER_SIDE} x {UNITS_PER_SIDE} "
+            f"must be at most {RATIO_MAX} for the {UNITS_PER_SIDE} x {UNITS_PER_SIDE} "
             f"array of units, got {array.ratio}",
         )
 

@@ -53,6 +53,7 @@ def test_built_layout_passes(built):
     ("q1_off_centre", "Q1 does not occupy exactly the centre unit (1, 1), its windows are in unit (2, 1)"),
     ("dummy_missing", "missing window at column 0 row 10"),
     ("guard_ring_opened", "guard ring Metal1 on vss is not closed around the windows"),
+    ("emitters_swapped", "ec holds 288 windows, expected 36 (Q1)"),
 ])
 def test_planted_bug_fails(tmp_path, case, expected):
     for folder in ("layout", "designs"):
@@ -62,26 +63,31 @@ def test_planted_bug_fails(tmp_path, case, expected):
 
 
 # SYNTHETIC ARRAYS
-# A 5 x 5 grid with k = 1 and 1 x 1 units. Q1 windows join on a Metal2 plate,
-# Q2 on Metal3 and dummies on Metal4, each through a via stack that passes
-# holes in the plates below. Metal4 drops to the guard ring on the left.
+# A grid of windows at a 2 um pitch, 5 x 5 unless a case needs another. Q1
+# windows join on a Metal2 plate labelled ec, Q2 on Metal3 labelled e2 and
+# dummies on Metal4, each through a via stack that passes holes in the plates
+# below. Metal4 drops to the guard ring on the left, whose Metal1 is vss.
 PITCH = 2.0
-LEVEL = {"q1": 2, "q2": 3, "vss": 4}
+LEVEL = {"q1": 2, "q2": 3, "vss": 4, "float": 1}
 METALS = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+LABELS = [((8, 25), "vss", -2.2, 2.0), ((10, 25), "ec", -0.8, -0.8), ((30, 25), "e2", -0.8, -0.8)]
 
 
-def standard():
-    roles = {(column, row): "vss" for column in range(5) for row in range(5)}
-    roles.update({(column, row): "q2" for column in range(1, 4) for row in range(1, 4)})
-    roles[2, 2] = "q1"
+def standard(size=5, unit=1):
+    roles = {(column, row): "vss" for column in range(size) for row in range(size)}
+    roles.update({(column, row): "q2" for column in range(1, size - 1) for row in range(1, size - 1)})
+    roles.update({(column, row): "q1"
+                  for column in range(1 + unit, 1 + 2 * unit) for row in range(1 + unit, 1 + 2 * unit)})
     return roles
 
 
-def draw(path, roles, order=("q1", "q2", "vss"), q1_shift=(0.0, 0.0), windows=True):
+def draw(path, roles, order=("q1", "q2", "vss", "float"), shifts=None, windows=True, extra_windows=(),
+         labels=LABELS, contacts=True, activ_cut=False, vss_drop=True):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("array")
+    span = PITCH * max(max(position) for position in roles)
 
     def box(spec, x1, y1, x2, y2):
         top.shapes(layout.layer(*spec)).insert(db.DBox(x1, y1, x2, y2))
@@ -95,9 +101,11 @@ def draw(path, roles, order=("q1", "q2", "vss"), q1_shift=(0.0, 0.0), windows=Tr
         for metal in range(2, level):
             square(METALS[metal], x, y, 0.4)
 
-    def frame(spec, inner, width):
-        outer = db.Region(db.DBox(-inner - width, -inner - width, 8 + inner + width, 8 + inner + width).to_itype(0.001))
-        hole = db.Region(db.DBox(-inner, -inner, 8 + inner, 8 + inner).to_itype(0.001))
+    def frame(spec, inner, width, cut=False):
+        outer = db.Region(db.DBox(-inner - width, -inner - width, span + inner + width, span + inner + width).to_itype(0.001))
+        hole = db.Region(db.DBox(-inner, -inner, span + inner, span + inner).to_itype(0.001))
+        if cut:
+            hole += db.Region(db.DBox(span, span / 2 - 0.5, span + inner + width + 1, span / 2 + 0.5).to_itype(0.001))
         top.shapes(layout.layer(*spec)).insert(outer - hole)
 
     # windows
@@ -105,42 +113,46 @@ def draw(path, roles, order=("q1", "q2", "vss"), q1_shift=(0.0, 0.0), windows=Tr
         for (column, row), name in sorted(roles.items()):
             if name != role:
                 continue
-            x, y = column * PITCH, row * PITCH
-            if role == "q1":
-                x, y = x + q1_shift[0], y + q1_shift[1]
+            dx, dy = (shifts or {}).get((column, row), (0.0, 0.0))
+            x, y = column * PITCH + dx, row * PITCH + dy
             if windows:
                 square((33, 0), x, y, 0.2)
             square(METALS[1], x, y, 0.6)
             stack(x, y, LEVEL[role])
+    for x, y in extra_windows:
+        square((33, 0), x, y, 0.2)
+        square(METALS[1], x, y, 0.6)
 
     # plates
-    for role in order:
+    for role in ("q1", "q2", "vss"):
         level = LEVEL[role]
-        plate = db.Region(db.DBox(-1, -1, 9, 9).to_itype(0.001))
+        plate = db.Region(db.DBox(-1, -1, span + 1, span + 1).to_itype(0.001))
         for (column, row), name in roles.items():
             if LEVEL[name] > level:
                 plate -= db.Region(db.DBox(column * PITCH - 0.5, row * PITCH - 0.5,
                                            column * PITCH + 0.5, row * PITCH + 0.5).to_itype(0.001))
         top.shapes(layout.layer(*METALS[level])).insert(plate)
-    box(METALS[4], -2.5, 3.5, -1, 4.5)
-    stack(-2.2, 4, 4)
-    top.shapes(layout.layer(10, 25)).insert(db.DText("fb", db.DTrans(-0.8, -0.8)))
+    if vss_drop:
+        box(METALS[4], -2.5, 3.5, -1, 4.5)
+        stack(-2.2, 4, 4)
+    for spec, text, x, y in labels:
+        top.shapes(layout.layer(*spec)).insert(db.DText(text, db.DTrans(x, y)))
 
     # guard ring
-    frame((1, 0), 1.9, 0.6)
+    frame((1, 0), 1.9, 0.6, cut=activ_cut)
     frame((14, 0), 1.7, 1.0)
     frame(METALS[1], 1.9, 0.6)
-    for index in range(32):
-        offset = -2.2 + index * 0.4
-        for x, y in ((offset, -2.2), (offset, 10.2), (-2.2, offset), (10.2, offset)):
-            square((6, 0), x, y, 0.16)
-    top.shapes(layout.layer(8, 25)).insert(db.DText("vss", db.DTrans(-2.2, 2.0)))
+    if contacts:
+        for index in range(int((span + 4.4) / 0.4) + 1):
+            offset = -2.2 + index * 0.4
+            for x, y in ((offset, -2.2), (offset, span + 2.2), (-2.2, offset), (span + 2.2, offset)):
+                square((6, 0), x, y, 0.16)
     layout.write(str(path))
     return path
 
 
-def check(path, roles, **options):
-    return array_check.check(draw(path, roles, **options), 1, RATIO)
+def check(path, roles, k=1, ratio=RATIO, **options):
+    return array_check.check(draw(path, roles, **options), k, ratio)
 
 
 def test_synthetic_array_passes(tmp_path):
@@ -151,16 +163,23 @@ def test_synthetic_array_passes(tmp_path):
     ((0.005, 0.0), True), ((0.0, -0.005), True), ((0.010, 0.0), False), ((0.0, -0.010), False),
 ])
 def test_centroid_tolerance(tmp_path, shift, passes):
-    violations = check(tmp_path / "array.gds", standard(), q1_shift=shift)
+    violations = check(tmp_path / "array.gds", standard(), shifts={(2, 2): shift})
     assert any(violation.startswith("Q1 centroid is off") for violation in violations) is not passes
     assert (violations == []) is passes
+
+
+@pytest.mark.parametrize("shift, passes", [((0.005, 0.0), True), ((0.010, 0.0), False), ((0.0, -0.010), False)])
+def test_off_grid_tolerance(tmp_path, shift, passes):
+    violations = check(tmp_path / "array.gds", standard(), shifts={(2, 0): shift})
+    expected = "window at column 2 row 0 is off its grid position by (%.3f, %.3f) um" % shift
+    assert violations == ([] if passes else [expected])
 
 
 def test_q2_one_short(tmp_path):
     roles = standard()
     del roles[1, 1]
     violations = check(tmp_path / "array.gds", roles)
-    assert "emitter nets hold 1 and 7 windows besides vss, expected 1 (Q1) and 8 (Q2)" in violations
+    assert "e2 holds 7 windows, expected 8 (Q2)" in violations
     assert "missing window at column 1 row 1" in violations
 
 
@@ -168,7 +187,7 @@ def test_q2_one_over(tmp_path):
     roles = standard()
     roles[0, 2] = "q2"
     violations = check(tmp_path / "array.gds", roles)
-    assert "emitter nets hold 1 and 9 windows besides vss, expected 1 (Q1) and 8 (Q2)" in violations
+    assert "e2 holds 9 windows, expected 8 (Q2)" in violations
     assert "outer position column 0 row 2 is not a dummy" in violations
 
 
@@ -185,7 +204,89 @@ def test_draw_order_does_not_matter(tmp_path, missing):
 def test_inner_dummy_fails(tmp_path):
     roles = standard()
     roles[3, 3] = "vss"
-    assert "inner position column 3 row 3 is a dummy" in check(tmp_path / "array.gds", roles)
+    assert "1 inner positions are dummies, expected 0 (column 3 row 3)" in check(tmp_path / "array.gds", roles)
+
+
+def test_window_on_no_emitter_net(tmp_path):
+    roles = standard()
+    roles[3, 3] = "float"
+    assert "1 windows are on a net that is not ec, e2 or vss" in check(tmp_path / "array.gds", roles)
+
+
+# ONE CASE A VIOLATION
+def test_ptap_cut_on_activ_only(tmp_path):
+    violations = check(tmp_path / "array.gds", standard(), activ_cut=True)
+    assert violations == ["guard ring Activ and pSD is not closed around the windows"]
+
+
+def test_ring_without_contacts(tmp_path):
+    violations = check(tmp_path / "array.gds", standard(), contacts=False)
+    assert violations == ["guard ring has no Cont between its Metal1 and its Activ"]
+
+
+def test_vss_shorted_to_c1(tmp_path):
+    labels = LABELS + [((50, 25), "c1", -1.5, 4.0)]
+    assert check(tmp_path / "array.gds", standard(), labels=labels) == ["vss is shorted to c1"]
+
+
+def test_vss_unlabelled(tmp_path):
+    labels = [label for label in LABELS if label[1] != "vss"]
+    assert "no net is labelled vss" in check(tmp_path / "array.gds", standard(), labels=labels)
+
+
+def test_vss_split(tmp_path):
+    labels = LABELS + [((50, 25), "vss", -0.8, -0.8)]
+    violations = check(tmp_path / "array.gds", standard(), labels=labels, vss_drop=False)
+    assert "vss is on 2 separate nets" in violations
+
+
+def test_two_windows_at_one_position(tmp_path):
+    violations = check(tmp_path / "array.gds", standard(), extra_windows=[(4.5, 0.0)])
+    assert "2 windows at column 2 row 0" in violations
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.1])
+def test_overlapping_windows(tmp_path, offset):
+    violations = check(tmp_path / "array.gds", standard(), extra_windows=[(4.0 + offset, 0.0)])
+    assert "2 emitter windows overlap at column 2 row 0" in violations
+
+
+def test_grid_not_in_units(tmp_path):
+    roles = standard(size=6)
+    violations = check(tmp_path / "array.gds", roles)
+    assert "inner positions 4 x 4 do not divide into 3 x 3 units" in violations
+
+
+def test_q2_centroid_off_centre(tmp_path):
+    roles = standard()
+    for position in [(3, 2), (1, 3), (2, 3), (3, 3)]:
+        roles[position] = "vss"
+    violations = check(tmp_path / "array.gds", roles, ratio=4)
+    assert violations == ["Q2 centroid is off the array centre by (-0.500, -1.500) um"]
+
+
+# RATIO 1
+# An 8 x 8 grid of 2 x 2 units, k = 4, with Q2 at four corners of the inner area.
+def one_to_one():
+    roles = standard(size=8, unit=2)
+    for position, role in roles.items():
+        if role == "q2":
+            roles[position] = "vss"
+    for position in [(1, 1), (6, 6), (1, 6), (6, 1)]:
+        roles[position] = "q2"
+    return roles
+
+
+def test_one_to_one_passes(tmp_path):
+    assert check(tmp_path / "array.gds", one_to_one(), k=4, ratio=1) == []
+
+
+def test_one_to_one_swapped_fails(tmp_path):
+    # equal counts, so only the emitter nets tell Q1 from Q2
+    roles = {position: {"q1": "q2", "q2": "q1"}.get(role, role) for position, role in one_to_one().items()}
+    violations = check(tmp_path / "array.gds", roles, k=4, ratio=1)
+    assert "Q1 does not occupy exactly the centre unit (1, 1), its windows are in unit (0, 0) and (0, 2) and (2, 0) and (2, 2)" in violations
+    assert not any(violation.startswith(("ec holds", "e2 holds")) for violation in violations)
 
 
 # BAD INPUT
@@ -227,5 +328,5 @@ def test_violation_exits_non_zero(tmp_path):
     run = run_check(draw(tmp_path / "array.gds", roles), design)
     lines = run.stdout.strip().splitlines()
     assert run.returncode == 1
-    assert "inner position column 3 row 3 is a dummy" in lines
+    assert "1 inner positions are dummies, expected 0 (column 3 row 3)" in lines
     assert lines[-1].startswith("array check: FAIL")

@@ -62,9 +62,9 @@ def test_missing_table(tmp_path):
         ("ohm = 40.09e3", "ohm = 0", "resistor.r1.ohm"),
         ("segments = 29", "segments = 0", "resistor.r1.segments"),
         ("segments = 8", "segments = 2.5", "resistor.r2.segments"),
-        ("ratio = 8", "ratio = 1", "array.ratio"),
+        ("ratio = 8", "ratio = 0", "array.ratio"),
         ("ratio = 8", "ratio = 8.0", "array.ratio"),
-        ("ratio = 8", "ratio = 4", "array.ratio"),
+        ("ratio = 8", "ratio = 9", "array.ratio"),
         ("k = 36", "k = 35", "array.k"),
         ("temp_c = 27", "temp_c = -300", "bias.temp_c"),
         ('device = "npn13G2"', "device = 13", "array.device"),
@@ -74,6 +74,12 @@ def test_refuses_bad_value(tmp_path, old, new, key):
     path = edited(tmp_path, old, new)
     with pytest.raises(design.DesignError, match=rf"bgr.toml: {key} "):
         design.load(path)
+
+
+@pytest.mark.parametrize("ratio", [1, 4, 8])
+def test_any_ratio_of_the_units(tmp_path, ratio):
+    array = design.load(edited(tmp_path, "ratio = 8", f"ratio = {ratio}")).array
+    assert (array.q1, array.q2, array.dummies) == (36, 36 * ratio, 400 - 36 - 36 * ratio)
 
 
 def test_cold_temperature_is_allowed(tmp_path):

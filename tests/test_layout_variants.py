@@ -1,0 +1,80 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pavrefsizer import cli
+
+ROOT = Path(__file__).resolve().parents[1]
+COPIED = ("layout", "designs", "signoff", "tests/faults")
+
+
+def variant(tmp_path, edits):
+    for folder in COPIED:
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    design = tmp_path / "designs" / "bgr.toml"
+    text = design.read_text()
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, replacement, text, count=1, flags=re.MULTILINE)
+        assert count == 1, pattern
+    design.write_text(text)
+    return tmp_path
+
+
+def run(tree, *command):
+    environment = dict(os.environ)
+    environment.setdefault("KLAYOUT_PATH", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+    return subprocess.run(command, cwd=tree, env=environment, capture_output=True, text=True)
+
+
+def generate(tree):
+    return run(tree, "klayout", "-zz", "-r", "layout/bgr_cell.py",
+               "-rd", "design=designs/bgr.toml", "-rd", "out=build/gds/bgr_cell.gds")
+
+
+# BUILDS THAT PASS
+# Each variant is drawn, checked and matched against its own netlist. Segment
+# counts of 28, 9 and 16 put a chain end on each side of its last segment.
+VARIANTS = {
+    "ratio_4": [(r"^ratio = 8", "ratio = 4")],
+    "ratio_1": [(r"^ratio = 8", "ratio = 1")],
+    "k_49": [(r"^k = 36", "k = 49"), (r"^unit_columns = 6", "unit_columns = 7"), (r"^unit_rows = 6", "unit_rows = 7")],
+    "segment_counts": [(r"^segments = 29", "segments = 28"), (r"^segments = 8", "segments = 9"),
+                       (r"^segments = 17", "segments = 16")],
+}
+
+
+@pytest.mark.parametrize("name", sorted(VARIANTS))
+def test_variant_passes_array_check_and_lvs(tmp_path, name):
+    tree = variant(tmp_path, VARIANTS[name])
+    assert cli.main(["netlist", "--design", str(tree / "designs" / "bgr.toml"), "--out", str(tree / "cells")]) == 0
+    built = generate(tree)
+    assert built.returncode == 0, built.stdout + built.stderr
+
+    checked = run(tree, "klayout", "-zz", "-r", "layout/array_check.py",
+                  "-rd", "gds=build/gds/bgr_cell.gds", "-rd", "design=designs/bgr.toml")
+    assert checked.returncode == 0, checked.stdout + checked.stderr
+    assert checked.stdout.strip().splitlines()[-1].startswith("array check: pass")
+
+    matched = run(tree, "signoff", "run", "signoff/bgr.toml", "--only", "lvs")
+    assert "PASS  lvs" in matched.stdout, matched.stdout + matched.stderr
+    assert "fail bgr_cell" not in matched.stdout
+
+
+# BUILDS THAT ARE REFUSED
+@pytest.mark.parametrize("edits, message", [
+    ([(r"^ratio = 8", "ratio = 9")], "array.ratio = 9 cannot be drawn"),
+    ([(r"^ratio = 8", "ratio = 0")], "array.ratio = 0 cannot be drawn"),
+    ([(r"^k = 36", "k = 35")], "array.k = 35 does not fill one 6 x 6 unit"),
+    ([(r"^k = 36", "k = 49"), (r"^unit_columns = 6", "unit_columns = 7"), (r"^unit_rows = 6", "unit_rows = 7"),
+      (r"^ratio = 8", "ratio = 3")], "147 Q2 devices cannot sit in pairs about the array centre"),
+])
+def test_undrawable_design_is_refused(tmp_path, edits, message):
+    tree = variant(tmp_path, edits)
+    built = generate(tree)
+    assert built.returncode != 0
+    assert message in built.stdout + built.stderr
+    assert not (tree / "build" / "gds" / "bgr_cell.gds").exists()
