@@ -146,3 +146,65 @@ the key given here.
        netlisted, with its place in the topology, the budgets and
        ``pavrefsizer size``, and the resistor types it may use.
      - release:curvature
+
+Repairs to bgr_cell
+-------------------
+
+A review of the landed cell found five places where its own checks could not
+fail where they should. Each now has a case under tests/ that fails where it
+should, or is a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Case
+     - Repair
+     - Covered by
+   * - 1
+     - With the emitter nets swapped in the generator, the array check
+       passed, because it told Q1 from Q2 by window count.
+     - The generator labels the ec and e2 trunks, and the check takes Q1 as
+       the windows on ec and Q2 as those on e2.
+     - tests/cases/emitters_swapped.patch, and a synthetic 1:1 array with
+       the groups swapped, where the counts are equal.
+   * - 2
+     - Most failure messages of the array check had no case that made them
+       fire.
+     - One synthetic case for each message. The guard ring's Activ is found
+       by its shape, so a ring without contacts reads as such. The grid
+       pitch is the median step, so a stray window lands on its neighbour's
+       position. Overlapping windows are counted from the drawn shapes.
+     - tests/test_array_check.py, one test a message.
+   * - 3
+     - The netlist multiplier test could not fail, since bgr_cell is never
+       instantiated.
+     - ``pavrefsizer check netlist`` refuses kit resistors other than rppd
+       and rhigh, ideal and plain passive elements, unknown devices and m=
+       on the project's own subcircuits, over every file in cells/. CI runs
+       it.
+     - tests/test_netlist_check.py with a planted file for each message in
+       tests/cases/.
+   * - 4
+     - The generator drew 8:1 at any ratio, and an even segment count
+       shorted the last segment of a chain.
+     - The generator draws any k that fills a unit and any ratio from 1 to
+       8, with Q2 in pairs mirrored about the centre and the rest of the
+       outer units as dummies. A chain end that lies across its segment
+       from its track rises on Metal4. What cannot be drawn is refused in
+       one error.
+     - tests/test_layout_variants.py builds ratio 4, ratio 1, k = 49 and
+       segment counts of 28, 9 and 16, each through the array check and
+       signoff's LVS, and checks the refusals.
+   * - 5
+     - The design point keeps the zero-TC point of a single device at 2 uA,
+       while Q1's devices carry 139 nA at k = 36.
+     - A bench of the cell with an ideal loop at the typical corner. It
+       forces fb and finds, at each temperature, the point where the two
+       collector currents are equal. The fix itself waits for
+       ``pavrefsizer size`` in the relations issue, which recomputes R1 and
+       the divider.
+     - tests/test_cell_zero_tc.py checks vout against E through the divider
+       and the box TC against its extremes, and holds the vout and tc rows
+       as listed misses under release:cell_zero_tc in signoff/pending.
