@@ -173,7 +173,10 @@ should, or is a listed miss.
      - Most failure messages of the array check had no case that made them
        fire.
      - One synthetic case for each message. The guard ring's Activ is found
-       by its shape, so a ring without contacts reads as such. The grid
+       by its shape, so a ring without contacts reads as such, and each
+       of its four sides must hold a contact. A single missing contact in
+       a row still passes, since the rest of the row ties the substrate
+       along that side. The grid
        pitch is the median step, so a stray window lands on its neighbour's
        position. Overlapping windows are counted from the drawn shapes.
      - tests/test_array_check.py, one test a message.

@@ -184,6 +184,20 @@ def ptap_ring(region, windows):
     return None
 
 
+def bare_sides(hole, contacts):
+    # Corner contacts belong to no side
+    centres = [polygon.bbox().center() for polygon in contacts.each()]
+    across = lambda c: hole.bottom <= c.y <= hole.top
+    along = lambda c: hole.left <= c.x <= hole.right
+    sides = {
+        "left": [c for c in centres if c.x < hole.left and across(c)],
+        "right": [c for c in centres if c.x > hole.right and across(c)],
+        "bottom": [c for c in centres if c.y < hole.bottom and along(c)],
+        "top": [c for c in centres if c.y > hole.top and along(c)],
+    }
+    return [side for side, found in sides.items() if not found]
+
+
 # CHECKS
 def labelled(nets, name, violations):
     found = [net for net in nets if name in labels(net)]
@@ -320,6 +334,9 @@ def inspect(path, k, ratio):
         contacts = layers["cont"].interacting(metal).interacting(ptap)
         if contacts.is_empty():
             violations.append("guard ring has no Cont between its Metal1 and its Activ")
+        else:
+            for side in bare_sides(ptap.holes().bbox(), contacts):
+                violations.append("guard ring has no Cont on its %s side" % side)
 
     return report
 

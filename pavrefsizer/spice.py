@@ -60,23 +60,17 @@ def run(deck, folder, figures, kit=KIT):
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     (folder / LOG).write_text(completed.stdout)
-    lines = completed.stdout.splitlines()
-    check_faults(deck.name, lines)
-    if completed.returncode != 0:
-        last = lines[-1].strip() if lines else "no output"
-        raise SpiceError(f"{deck.name}: ngspice exited with code {completed.returncode}, last line: {last}")
-    return parse(deck.name, lines, figures)
+    return parse(deck.name, completed.stdout.splitlines(), figures, completed.returncode)
 
 
 # OUTPUT
-def check_faults(name, lines):
+def parse(name, lines, figures, returncode=0):
     for number, line in enumerate(lines, 1):
         if _FAULT.search(line) and not _RECOVERED.search(line):
             raise SpiceError(f"{name}: log line {number}: {line.strip()}")
-
-
-def parse(name, lines, figures):
-    check_faults(name, lines)
+    if returncode != 0:
+        last = lines[-1].strip() if lines else "no output"
+        raise SpiceError(f"{name}: ngspice exited with code {returncode}, last line: {last}")
     wanted = set(figures)
     values = {}
     for number, line in enumerate(lines, 1):

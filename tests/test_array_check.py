@@ -71,6 +71,7 @@ PITCH = 2.0
 LEVEL = {"q1": 2, "q2": 3, "vss": 4, "float": 1}
 METALS = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+SIDES = ("bottom", "top", "left", "right")
 LABELS = [((8, 25), "vss", -2.2, 2.0), ((10, 25), "ec", -0.8, -0.8), ((30, 25), "e2", -0.8, -0.8)]
 
 
@@ -83,7 +84,7 @@ def standard(size=5, unit=1):
 
 
 def draw(path, roles, order=("q1", "q2", "vss", "float"), shifts=None, windows=True, extra_windows=(),
-         labels=LABELS, contacts=True, activ_cut=False, vss_drop=True):
+         labels=LABELS, contacts=SIDES, missing_contact=None, activ_cut=False, vss_drop=True):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("array")
@@ -142,11 +143,13 @@ def draw(path, roles, order=("q1", "q2", "vss", "float"), shifts=None, windows=T
     frame((1, 0), 1.9, 0.6, cut=activ_cut)
     frame((14, 0), 1.7, 1.0)
     frame(METALS[1], 1.9, 0.6)
-    if contacts:
-        for index in range(int((span + 4.4) / 0.4) + 1):
-            offset = -2.2 + index * 0.4
-            for x, y in ((offset, -2.2), (offset, span + 2.2), (-2.2, offset), (span + 2.2, offset)):
-                square((6, 0), x, y, 0.16)
+    for index in range(int((span + 4.4) / 0.4) + 1):
+        offset = -2.2 + index * 0.4
+        places = {"bottom": (offset, -2.2), "top": (offset, span + 2.2),
+                  "left": (-2.2, offset), "right": (span + 2.2, offset)}
+        for side in contacts:
+            if (side, index) != missing_contact:
+                square((6, 0), *places[side], 0.16)
     layout.write(str(path))
     return path
 
@@ -220,8 +223,20 @@ def test_ptap_cut_on_activ_only(tmp_path):
 
 
 def test_ring_without_contacts(tmp_path):
-    violations = check(tmp_path / "array.gds", standard(), contacts=False)
+    violations = check(tmp_path / "array.gds", standard(), contacts=())
     assert violations == ["guard ring has no Cont between its Metal1 and its Activ"]
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_ring_side_without_contacts(tmp_path, side):
+    sides = tuple(other for other in SIDES if other != side)
+    violations = check(tmp_path / "array.gds", standard(), contacts=sides)
+    assert violations == ["guard ring has no Cont on its %s side" % side]
+
+
+def test_ring_missing_one_contact_passes(tmp_path):
+    # a side that keeps the rest of its row still ties the substrate along it
+    assert check(tmp_path / "array.gds", standard(), missing_contact=("right", 10)) == []
 
 
 def test_vss_shorted_to_c1(tmp_path):
