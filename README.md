@@ -49,4 +49,4 @@ The array is a 3 x 3 array of units of 6 x 6 npn13G2 devices with Q1 in the cent
 
 `.ci/run` installs what it uses, runs `make test`, rebuilds the netlists and layouts from source, runs the array check and the netlist check, prints signoff/pending and runs `signoff run signoff/bgr.toml` whole. It fails when any step fails.
 
-We timed one whole `.ci/run` on a clean clone of commit 22d8019 under `taskset -c 0,1`, with an empty HOME and no pip cache. It took 60 s of wall time. pytest reported 16 s for the tests, and signoff reported 10 s for drc, 5 s each for lvs and pex, and 6 s for the two faults. There are no benches yet, so no bench run times are given.
+We timed one whole `.ci/run` on a clean clone of commit b5dc623 under `taskset -c 0,1`, with an empty HOME and no pip cache. It took 152 s of wall time. pytest reported 107 s for the tests, of which the ideal-loop bench of the cell takes 38 s (its three temperature runs, timed alone on the same two cores). signoff reported 9 s each for drc, lvs and pex, and 7 s for the two faults.
