@@ -116,3 +116,92 @@ def test_fault_lines(line):
 def test_infinite_value():
     with pytest.raises(spice.SpiceError, match="x is inf"):
         spice.parse("deck", ["x = inf"], ["x"])
+
+
+# STEP COUNT
+def test_transient_within_its_step_count(tmp_path):
+    values = run("transient", ["top"], tmp_path, steps=5000)
+    # 1 - exp(-1) after a 1 us pulse into 1 us of RC
+    assert values["top"] == pytest.approx(0.632, abs=0.005)
+
+
+def test_transient_past_its_step_count(tmp_path):
+    with pytest.raises(spice.SpiceError, match="spice_transient.spice: log line \\d+: \\d+ points, past the step count of 100"):
+        run("transient", ["top"], tmp_path, steps=100)
+
+
+def test_rows_at_the_step_count():
+    assert spice.parse("deck", ["No. of Data Rows : 100", "x = 1"], ["x"], steps=100) == {"x": 1.0}
+    with pytest.raises(spice.SpiceError, match="101 points, past the step count of 100"):
+        spice.parse("deck", ["No. of Data Rows : 101", "x = 1"], ["x"], steps=100)
+
+
+# CORNERS
+def test_corner_sets_supply_and_resistor_corner(tmp_path):
+    figures = ["supply", "ohm"]
+    worst = run("corner_resistor", figures, tmp_path / "worst", corner="ss_hot")
+    best = run("corner_resistor", figures, tmp_path / "best", corner="ff_hot")
+    crossing = run("corner_resistor", figures, tmp_path / "crossing", corner="hbt_wcs_res_bcs")
+    assert worst["supply"] == pytest.approx(2.7)
+    assert best["supply"] == pytest.approx(3.6)
+    # rppd is 260 Ohm/sq typical, 234 at bcs, all three at 125 C
+    assert worst["ohm"] > 1.15 * best["ohm"]
+    assert crossing["ohm"] == pytest.approx(best["ohm"], rel=1e-3)
+    assert (tmp_path / "worst" / "corner_resistor" / spice.DECK).read_text().count("res_wcs") == 1
+
+
+def test_unknown_corner(tmp_path):
+    with pytest.raises(spice.SpiceError, match="unknown corner 'ss_warm'"):
+        run("corner_resistor", ["ohm"], tmp_path, corner="ss_warm")
+
+
+def test_corner_and_own_models(tmp_path):
+    with pytest.raises(spice.SpiceError, match="has its own model line '.lib cornerRES.lib res_typ' and was given corner tt"):
+        run("own_models", ["ohm"], tmp_path, corner="tt")
+
+
+def test_unknown_kit_with_corner(tmp_path):
+    with pytest.raises(spice.SpiceError, match="kit nokit: no ngspice setup"):
+        run("corner_resistor", ["ohm"], tmp_path, kit="nokit", corner="tt")
+
+
+# POOL
+def test_pool_keeps_job_order(tmp_path):
+    jobs = [
+        dict(deck=CASES / "spice_corner_resistor.spice", folder=tmp_path / name, figures=["supply"], corner=name)
+        for name in ("ss_cold", "ff_hot", "tt")
+    ]
+    assert [values["supply"] for values in spice.pool(jobs, 2)] == pytest.approx([2.7, 3.6, 3.3])
+
+
+def test_pool_raises_a_failed_run(tmp_path):
+    jobs = [
+        dict(deck=CASES / "spice_divider.spice", folder=tmp_path / "good", figures=["middle"]),
+        dict(deck=CASES / "spice_garbled.spice", folder=tmp_path / "bad", figures=["top"]),
+    ]
+    with pytest.raises(spice.SpiceError, match="spice_garbled.spice: log line \\d+: top has garbled value"):
+        spice.pool(jobs, 2)
+
+
+def test_pool_refuses_a_shared_folder(tmp_path):
+    job = dict(deck=CASES / "spice_divider.spice", folder=tmp_path / "one", figures=["middle"])
+    with pytest.raises(spice.SpiceError, match="two runs share one folder"):
+        spice.pool([job, dict(job)], 2)
+
+
+@pytest.mark.parametrize("cores", [0, 1.5, None])
+def test_pool_refuses_a_bad_core_count(tmp_path, cores):
+    with pytest.raises(spice.SpiceError, match="cores must be a count of at least 1"):
+        spice.pool([], cores)
+
+
+# PARAMETERS
+def test_parameters_set_the_divider(tmp_path):
+    values = run("parameter_divider", ["middle"], tmp_path, params={"upper": 3e3, "lower": 1e3})
+    assert values["middle"] == pytest.approx(0.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("params", [{"upper": float("nan"), "lower": 1e3}, {"up per": 1.0}, {"upper": "1k"}])
+def test_refused_parameters(tmp_path, params):
+    with pytest.raises(spice.SpiceError, match="is not a name and a finite number"):
+        run("parameter_divider", ["middle"], tmp_path, params=params)

@@ -1,0 +1,8 @@
+kind = "analog"
+kit = "nokit"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
