@@ -13,53 +13,51 @@ Vcollector collector 0 1.2
 Vsense1 collector c1 0
 Vsense2 collector c2 0
 
-* FORCED BASE LINE
-* An ideal amplifier settles where the collector currents are equal. The bench
-* forces fb instead of closing the loop, since Newton fails on a closed loop of
-* this gain, and finds that point by a sweep at each temperature.
-Vfb fb 0 1.0
+* AMPLIFIER
+* Newton fails on this loop unless the output is limited, here by a tanh to
+* 0.8 to 1.3 V. A transresistance of 2e9 Ohm leaves near 0.1 nA between the
+* collectors, 0.003 % of their current.
+Bamplifier drive 0 V = 1.05 - 0.25 * tanh(2e9 * (i(Vsense1) - i(Vsense2)) / 0.25)
+Vbase drive fb 0
 
 * DIVIDER
 * R4 only carries current to vout, so the bench adds its drop after the sweep.
-Vdivider fb divider 0
-R5 divider 0 213.2k
+R5 fb 0 208.402k
 
 .control
-set num_threads=1
-let r4 = 146.8k
-let temps = vector(34) * 5 - 40
-let temps[33] = 27
-let e_cell = temps * 0
-let r4_ua = temps * 0
-let base_ua = temps * 0
-let index = 0
+set numdgt = 12
+let r4 = 151.598k
 
-* TEMPERATURE LOOP
-while index < length(temps)
-  let t = temps[index]
-  option temp = $&t
-  dc Vfb 0.95 1.10 2m
-  let imbalance = i(Vsense2) - i(Vsense1)
-  meas dc e_found find v(fb) when imbalance=0
-  meas dc ifb_found find i(Vfb) when imbalance=0
-  meas dc divider_found find i(Vdivider) when imbalance=0
-  let e_cell[index] = e_found
-  let r4_ua[index] = -1e6 * ifb_found
-  let base_ua[index] = -1e6 * (ifb_found + divider_found)
-  destroy
-  let index = index + 1
+* OPERATING POINT AT 27 C
+let e_27 = 0
+let base_27_ua = 0
+let vout = 0
+option temp = 27
+op
+let e_27 = v(fb)
+let base_27_ua = 1e6 * (i(Vbase) - v(fb) / 208.402k)
+let vout = v(fb) + r4 * i(Vbase)
+
+* TEMPERATURE SWEEP
+dc temp -40 125 5
+let vout_all = v(fb) + r4 * i(Vbase)
+let e_cold = v(fb)[0]
+let e_hot = v(fb)[length(v(fb)) - 1]
+let vout_max = vecmax(vout_all)
+let vout_min = vecmin(vout_all)
+if vout > vout_max
+  let vout_max = vout
+end
+if vout < vout_min
+  let vout_min = vout
+end
+let tc_ppm = 1e6 * (vout_max - vout_min) / (vout * 165)
+let imbalance_pct = vecmax(abs(200 * (i(Vsense1) - i(Vsense2)) / (i(Vsense1) + i(Vsense2))))
+if imbalance_pct > 0.1
+  echo "error: the collector currents differ by more than 0.1 %, the amplifier left its range"
 end
 
 * FIGURES
-let vout_all = e_cell + 1e-6 * r4 * r4_ua
-let vout = vout_all[33]
-let vout_max = vecmax(vout_all)
-let vout_min = vecmin(vout_all)
-let tc_ppm = 1e6 * (vout_max - vout_min) / (vout * 165)
-let e_27 = e_cell[33]
-let e_cold = e_cell[0]
-let e_hot = e_cell[32]
-let base_27_ua = base_ua[33]
 print vout
 print vout_max
 print vout_min

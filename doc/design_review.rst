@@ -54,26 +54,33 @@ Findings of the first review
      - high
      - k sized from tc_mc at the typical corner, first cut k = 36 with
        curvature correction, mirror held to 0.1 mV of ΔVBE error.
-     - In part. designs/bgr.toml holds k = 36, the layout draws 36 and 288
-       devices and the array check confirms the counts on the GDS. The
-       tc_mc and tc_3sigma rows and the study of k against area are not
-       built yet.
+     - In part. ``pavrefsizer size`` takes k as the smallest square unit
+       whose 3 sigma mismatch tilt, with the mirror's and the default code's
+       offsets, keeps the untrimmed box TC at the typical corner at or below
+       40 ppm/C. It gives k = 49 (38.97 ppm/C by hand), and the array check
+       confirms 49 and 392 devices on the GDS. tests/test_sizing.py covers
+       the choice of unit. The tc_mc and tc_3sigma rows and the study of k
+       against area are not built yet.
    * - 6
      - The TC budget at the crossing corners leaves almost nothing, with
        38 ppm/C from the ideal cell at hbt_wcs_res_bcs.
      - medium
      - Centre the PTAT term between the crossing corners, correct curvature
        at the typical corner, budget each systematic term.
-     - Not built yet. The tc row at all six corners, and the budget printed
-       by ``pavrefsizer size``.
+     - In part. ``pavrefsizer size`` prints the curvature, the mismatch
+       tilt, the R1/R2 count error and the TC per 0.1 mV of ΔVBE error.
+       The cell's stretch rows print its box TC after extraction at all six
+       corners, 31.2 ppm/C at hbt_bcs_res_wcs in the signoff run the README
+       names. The tc row of bgr waits for bgr.
    * - 7
      - The hand ΔVBE is 2.4 to 2.8 % low without the fitted emission
        coefficient.
      - medium
      - Fit NF and its TC and use them in the ΔVBE relation.
-     - In part. Equation 1 takes NF, and the design point uses the 55.3 mV
-       of the single-device runs. The fit and the 0.5 % ``check`` row come
-       with the VBE fit.
+     - ``pavrefsizer fit`` fits NF and its TC from ΔVBE at 8:1, and
+       equation 1 takes NF at the temperature. The ``check`` row for ΔVBE
+       holds it to 0.5 %, and tests/test_vbe_fit.py recovers known figures
+       from a synthetic VBE(T) table and checks a real run at tt.
    * - 8
      - The cascode level shift was budgeted without body effect.
      - medium
@@ -203,11 +210,11 @@ should, or is a listed miss.
    * - 5
      - The design point keeps the zero-TC point of a single device at 2 uA,
        while Q1's devices carry 139 nA at k = 36.
-     - A bench of the cell with an ideal loop at the typical corner. It
-       forces fb and finds, at each temperature, the point where the two
-       collector currents are equal. The fix itself waits for
-       ``pavrefsizer size`` in the relations issue, which recomputes R1 and
-       the divider.
-     - tests/test_cell_zero_tc.py checks vout against E through the divider
-       and the box TC against its extremes, and holds the vout and tc rows
-       as listed misses under release:cell_zero_tc in signoff/pending.
+     - A bench of the cell with an ideal loop at the typical corner, and
+       ``pavrefsizer size``, which recomputes k, R1, R2, R3 and the divider
+       from the VBE fit. The bench closes the loop through a limited
+       amplifier and sweeps temperature in one DC run.
+     - tests/test_cell_zero_tc.py checks vout against E through the divider,
+       the box TC against its extremes, and the vout and tc rows, which now
+       pass. Its bench gives 1.7993 V and 11.8 ppm/C on the committed
+       design point.

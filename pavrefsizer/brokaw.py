@@ -82,6 +82,22 @@ def optimum_cell_voltage(vg0, m, temp0_k):
     return vg0 + (m - 1) * thermal_voltage(temp0_k)
 
 
+def optimum_cell_voltage_nf(vg0, m, nf0, nf_tc, temp0_k):
+    # Equation 15 when every kT/q carries NF(T) = NF0 (1 + nf_tc (T - T0)), as the
+    # kit's model has it. Setting dE/dT = 0 at T0 then divides by 1 + nf_tc T0.
+    _positive("Vg0", vg0)
+    _positive("NF", nf0)
+    _positive("1 + nf_tc T0", 1 + nf_tc * temp0_k)
+    return (vg0 + (m - 1) * nf0 * thermal_voltage(temp0_k)) / (1 + nf_tc * temp0_k)
+
+
+def common_tcr_shift(tcr, nf, temp0_k):
+    # Appendix B, equation 16. A common TCR of R1 and R2 moves the current and so
+    # VBE of Q1 by -NF kT/q per unit of R, which moves the zero-TC E up by T0 times that.
+    _positive("NF", nf)
+    return temp0_k * nf * thermal_voltage(temp0_k) * tcr
+
+
 def error_tc(delta_e, temp_k):
     # Appendix A, an absolute error of E at T gives a slope of delta E / T
     _positive("temperature", temp_k)

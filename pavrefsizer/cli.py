@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, netlist, netlist_check
+from . import check, design, netlist, netlist_check, report, sizing, spice, vbe_fit
 
 
 class _Parser(argparse.ArgumentParser):
@@ -36,6 +36,40 @@ def _check_netlist(args):
     return 0
 
 
+def _fit(args):
+    vbe_fit.main(args.out, args.png, args.cores)
+
+
+def _size(args):
+    point = design.load(args.design)
+    fit = vbe_fit.load(args.fit, "tt")
+    result = sizing.size(point, fit, args.limits)
+    width = max(len(figure.name) for figure in result.figures)
+    for figure in result.figures:
+        print(f"{figure.name.ljust(width)}  {figure.value:12.6g} {figure.unit:6}  {figure.source}")
+    if args.write:
+        sizing.write(point, result, args.design, " ".join(["pavrefsizer", *sys.argv[1:]]))
+        print(f"wrote {Path(args.design).as_posix()}")
+
+
+def _check_relations(args):
+    point = design.load(args.design)
+    fit = vbe_fit.load(args.fit, "tt")
+    pending = check.read_pending(args.pending) if args.pending else set()
+    rows, search = check.relations(point, fit, args.folder, args.cores)
+    for line in check.table(rows, pending):
+        print(line)
+    print(f"R1/R2 scale for zero TC at 27 C: {search['r1_scale_zero_tc']:.4f}, {search['runs']} runs")
+    lines, failed = check.verdicts(rows, pending)
+    for line in lines:
+        print(line)
+    return 1 if failed else 0
+
+
+def _report_cell(args):
+    return report.cell(args.report, args.design, args.fit)
+
+
 def _parser():
     parser = _Parser(prog="pavrefsizer")
     commands = parser.add_subparsers(dest="command", required=True, metavar="command")
@@ -44,13 +78,42 @@ def _parser():
     command.add_argument("--out", default="cells", help="output folder")
     command.set_defaults(run=_netlist)
 
+    # DESIGN
+    command = commands.add_parser("fit", help="fit Vg0, m and NF of npn13G2 to equation 11")
+    command.add_argument("--out", default="designs/vbe_fit.toml", help="fitted figures")
+    command.add_argument("--png", default="build/fit/vbe_fit.png", help="plot of VBE and the residual")
+    command.add_argument("--cores", type=int, default=2, help="ngspice runs at once")
+    command.set_defaults(run=_fit)
+
+    command = commands.add_parser("size", help="size the cell from the fit and the specification")
+    command.add_argument("--design", default="designs/bgr.toml", help="design point")
+    command.add_argument("--fit", default="designs/vbe_fit.toml", help="fitted figures")
+    command.add_argument("--limits", default="signoff/bgr.limits.toml", help="locked specification")
+    command.add_argument("--write", action="store_true", help="rewrite the design point")
+    command.set_defaults(run=_size)
+
     # CHECKS
-    check = commands.add_parser("check", help="check the generated views")
-    checks = check.add_subparsers(dest="check", required=True, metavar="check")
+    command = commands.add_parser("check", help="hand figures beside simulation, or a check of the views")
+    command.add_argument("--design", default="designs/bgr.toml", help="design point")
+    command.add_argument("--fit", default="designs/vbe_fit.toml", help="fitted figures")
+    command.add_argument("--folder", default="build/check", help="run folders")
+    command.add_argument("--cores", type=int, default=2, help="ngspice runs at once")
+    command.add_argument("--pending", help="pending list whose check: rows are listed misses")
+    command.set_defaults(run=_check_relations)
+    checks = command.add_subparsers(dest="check", required=False, metavar="check")
     command = checks.add_parser("netlist", help="check the cell netlists against the kit")
     command.add_argument("files", nargs="*", metavar="FILE", help="netlists to check instead of a folder")
     command.add_argument("--cells", help="folder whose .spice files are checked, cells by default")
     command.set_defaults(run=_check_netlist)
+
+    # REPORTS
+    command = commands.add_parser("report", help="signoff's figures beside the hand figures")
+    reports = command.add_subparsers(dest="report_kind", required=True, metavar="report")
+    command = reports.add_parser("cell", help="the cell bench after extraction")
+    command.add_argument("--report", default="build/signoff/bgr/report.json", help="signoff's report")
+    command.add_argument("--design", default="designs/bgr.toml", help="design point")
+    command.add_argument("--fit", default="designs/vbe_fit.toml", help="fitted figures")
+    command.set_defaults(run=_report_cell)
     return parser
 
 
@@ -58,7 +121,7 @@ def main(argv=None):
     args = _parser().parse_args(argv)
     try:
         return args.run(args) or 0
-    except (ValueError, OSError) as error:
+    except (ValueError, OSError, spice.SpiceError) as error:
         print(f"pavrefsizer: {error}", file=sys.stderr)
         return 1
 

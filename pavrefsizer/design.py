@@ -14,6 +14,7 @@ class DesignError(ValueError):
 @dataclass(frozen=True)
 class Bias:
     current_a: float
+    current_budget_a: float
     temp_c: float
     dvbe_v: float
     vr1_v: float
@@ -140,6 +141,7 @@ def load(path):
         raise read.fail("bias.temp_c", f"must be a temperature above absolute zero, got {temp_c!r}")
     bias = Bias(
         current_a=read.number("bias.current_a"),
+        current_budget_a=read.number("bias.current_budget_a"),
         temp_c=float(temp_c),
         dvbe_v=read.number("bias.dvbe_v"),
         vr1_v=read.number("bias.vr1_v"),

@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import array_check  # noqa: E402
 
+# The first cut of the design point, so that the cases do not follow the committed one
+FIRST_CUT = CASES / "design_first_cut.toml"
 K = 36
 RATIO = 8
 
@@ -27,12 +29,12 @@ def klayout(*arguments, cwd=ROOT):
 
 
 def build(tree, gds):
-    run = klayout("layout/bgr_cell.py", "-rd", "design=designs/bgr.toml", "-rd", f"out={gds}", cwd=tree)
+    run = klayout("layout/bgr_cell.py", "-rd", f"design={FIRST_CUT}", "-rd", f"out={gds}", cwd=tree)
     assert run.returncode == 0 and gds.is_file(), run.stdout + run.stderr
     return gds
 
 
-def run_check(gds, design=ROOT / "designs" / "bgr.toml"):
+def run_check(gds, design=FIRST_CUT):
     return klayout("layout/array_check.py", "-rd", f"gds={gds}", "-rd", f"design={design}")
 
 

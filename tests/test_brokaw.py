@@ -90,6 +90,20 @@ def test_optimum_cell_voltage_equation_15():
     assert brokaw.optimum_cell_voltage(1.15, 4, 300.15) == pytest.approx(1.2276, abs=1e-4)
 
 
+def test_optimum_cell_voltage_with_nf():
+    # NF = 1 without a TC is equation 15 itself
+    assert brokaw.optimum_cell_voltage_nf(1.15, 4, 1.0, 0, 300.15) == brokaw.optimum_cell_voltage(1.15, 4, 300.15)
+    # (1.0636 + 1.1966 x 1.0233 x 25.865 mV) / (1 + 1.711e-4 x 300.15) = 1.0418 V
+    assert brokaw.optimum_cell_voltage_nf(1.0636, 2.1966, 1.0233, 1.711e-4, 300.15) == pytest.approx(1.0418, abs=1e-4)
+
+
+def test_common_tcr_shift_equation_16():
+    # 300.15 K x 25.865 mV x 1e-4/K = 0.776 mV, with the sign of the TCR
+    assert brokaw.common_tcr_shift(1e-4, 1.0, 300.15) * 1e3 == pytest.approx(0.7763, abs=1e-4)
+    assert brokaw.common_tcr_shift(-1e-4, 1.0, 300.15) * 1e3 == pytest.approx(-0.7763, abs=1e-4)
+    assert brokaw.common_tcr_shift(1e-4, 1.02, 300.15) == pytest.approx(1.02 * brokaw.common_tcr_shift(1e-4, 1.0, 300.15))
+
+
 def test_error_tc_is_the_papers_rule():
     # 3 % of E at 300 K gives 100 ppm/K
     assert brokaw.error_tc(0.03, 300) * 1e6 == pytest.approx(100)
@@ -113,6 +127,9 @@ def test_emission_coefficient_at_temperature():
         (lambda: brokaw.crossover(1e-5, 0, 1.0, 1.8), "Cc must be positive"),
         (lambda: brokaw.optimum_cell_voltage(0, 4, 300), "Vg0 must be positive"),
         (lambda: brokaw.error_tc(0.01, 0), "temperature must be positive"),
+        (lambda: brokaw.optimum_cell_voltage_nf(1.0, 2, 0, 0, 300), "NF must be positive"),
+        (lambda: brokaw.common_tcr_shift(1e-4, 0, 300), "NF must be positive"),
+        (lambda: brokaw.optimum_cell_voltage_nf(1.0, 2, 1, -1e-2, 300), "1 \\+ nf_tc T0 must be positive"),
         (lambda: brokaw.emission_coefficient(300, 0, 0, 300), "NF must be positive"),
         (lambda: brokaw.emission_coefficient(1300, 1.0, -1e-3, 300), "NF at temperature must be positive"),
     ],

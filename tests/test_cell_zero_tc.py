@@ -40,7 +40,8 @@ def bench_value(pattern):
 def test_bench_divider_is_the_design_point():
     resistors = design()["resistor"]
     assert bench_value(r"^let r4 = ([\d.]+)k$") == pytest.approx(resistors["r4"]["ohm"])
-    assert bench_value(r"^R5 divider 0 ([\d.]+)k$") == pytest.approx(resistors["r5"]["ohm"])
+    assert bench_value(r"^R5 fb 0 ([\d.]+)k$") == pytest.approx(resistors["r5"]["ohm"])
+    assert bench_value(r"i\(Vbase\) - v\(fb\) / ([\d.]+)k\)$") == pytest.approx(resistors["r5"]["ohm"])
 
 
 # HAND FIGURES
@@ -63,13 +64,10 @@ def test_base_current_is_small_and_positive(figures):
 
 
 # SPECIFICATION ROWS
-# Listed misses until `size` recomputes R1 and the divider
-@pytest.mark.xfail(strict=True, reason="release:cell_zero_tc in signoff/pending")
 def test_vout_row(figures):
     row = limit("vout")
     assert row["min"] <= figures["vout"] <= row["max"]
 
 
-@pytest.mark.xfail(strict=True, reason="release:cell_zero_tc in signoff/pending")
 def test_tc_row(figures):
     assert figures["tc_ppm"] <= limit("tc")["max"]

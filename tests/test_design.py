@@ -4,13 +4,13 @@ import pytest
 
 from pavrefsizer import design
 
-DESIGN = Path(__file__).resolve().parents[1] / "designs" / "bgr.toml"
+DESIGN = Path(__file__).resolve().parent / "cases" / "design_first_cut.toml"
 
 
 def edited(tmp_path, old, new):
     text = DESIGN.read_text()
     assert old in text
-    path = tmp_path / "bgr.toml"
+    path = tmp_path / "design_first_cut.toml"
     path.write_text(text.replace(old, new, 1))
     return path
 
@@ -45,7 +45,7 @@ def test_garbled_toml(tmp_path):
 
 def test_missing_key(tmp_path):
     path = edited(tmp_path, "dvbe_v = 55.3e-3", "")
-    with pytest.raises(design.DesignError, match=r"bgr.toml: bias.dvbe_v is missing"):
+    with pytest.raises(design.DesignError, match=r"design_first_cut.toml: bias.dvbe_v is missing"):
         design.load(path)
 
 
@@ -72,7 +72,7 @@ def test_missing_table(tmp_path):
 )
 def test_refuses_bad_value(tmp_path, old, new, key):
     path = edited(tmp_path, old, new)
-    with pytest.raises(design.DesignError, match=rf"bgr.toml: {key} "):
+    with pytest.raises(design.DesignError, match=rf"design_first_cut.toml: {key} "):
         design.load(path)
 
 

@@ -10,13 +10,15 @@ from pavrefsizer import cli
 
 ROOT = Path(__file__).resolve().parents[1]
 COPIED = ("layout", "designs", "signoff", "tests/faults")
+# Variants start from the first cut of the design point, not the committed one
+FIRST_CUT = ROOT / "tests" / "cases" / "design_first_cut.toml"
 
 
 def variant(tmp_path, edits):
     for folder in COPIED:
         shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
     design = tmp_path / "designs" / "bgr.toml"
-    text = design.read_text()
+    text = FIRST_CUT.read_text()
     for pattern, replacement in edits:
         text, count = re.subn(pattern, replacement, text, count=1, flags=re.MULTILINE)
         assert count == 1, pattern

@@ -31,9 +31,9 @@ def test_committed_netlist_is_fresh(tmp_path, monkeypatch, capsys):
 
 def test_device_counts(lines, point):
     array = point.array
-    assert len(instances(lines, "Q1")) == array.q1 == 36
-    assert len(instances(lines, "Q2")) == array.q2 == 288
-    assert len(instances(lines, "QD")) == array.dummies == 76
+    assert len(instances(lines, "Q1")) == array.q1 == array.k
+    assert len(instances(lines, "Q2")) == array.q2 == 8 * array.k
+    assert len(instances(lines, "QD")) == array.dummies == array.columns * array.rows - 9 * array.k
     assert len(instances(lines, "RD")) == 2 * point.resistors.dummies_each_end
 
 
@@ -67,11 +67,13 @@ def test_r3_in_q2_base_lead(lines):
     assert users == {"XQ2", "XR3"}
 
 
-def test_sizes_in_si(lines):
-    for fields in instances(lines, "R1"):
-        assert fields[5:7] == ["w=1e-06", "l=5.11e-06"]
-    for fields in instances(lines, "R3"):
-        assert fields[5:7] == ["w=1e-06", "l=5.23e-06"]
+def test_sizes_in_si(lines, point):
+    # 1 um is written 1e-06
+    for name in ("R1", "R3"):
+        chain = getattr(point.resistors, name.lower())
+        for fields in instances(lines, name):
+            assert fields[5:7] == [f"w={chain.w_um * 1e-6:.6g}", f"l={chain.l_um * 1e-6:.6g}"]
+    assert instances(lines, "R1")[0][5] == "w=1e-06"
 
 
 def test_cli_error_is_one_line(tmp_path, capsys):

@@ -1,0 +1,73 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from pavrefsizer import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "cell.sp"
+DESIGN = ROOT / "designs" / "bgr.toml"
+FIGURES = [
+    "cell_e",
+    "cell_tc_ppm",
+    "cell_dvbe_mv",
+    "cell_i_ua",
+    "e_cold",
+    "e_27",
+    "e_hot",
+    "e_max",
+    "e_min",
+    "fb_27",
+    "b2_27",
+    "e2_27",
+    "ec_27",
+    "imbalance_pct",
+]
+SPAN_C = 165
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    return spice.run(BENCH, tmp_path_factory.mktemp("cell_bench"), FIGURES, corner="tt")
+
+
+def resistor(name):
+    with DESIGN.open("rb") as file:
+        return tomllib.load(file)["resistor"][name]["ohm"]
+
+
+# LOOP
+def test_sides_carry_equal_currents(figures):
+    assert figures["imbalance_pct"] < 0.1
+
+
+# HAND FIGURES
+def test_current_is_delta_vbe_over_r2(figures):
+    hand_ua = 1e3 * figures["cell_dvbe_mv"] / resistor("r2")
+    assert figures["cell_i_ua"] == pytest.approx(hand_ua, rel=0.05)
+
+
+def test_delta_vbe_from_the_nodes(figures):
+    vbe_q1 = figures["fb_27"] - figures["ec_27"]
+    vbe_q2 = figures["b2_27"] - figures["e2_27"]
+    assert figures["cell_dvbe_mv"] == pytest.approx(1e3 * (vbe_q1 - vbe_q2), abs=0.01)
+
+
+def test_e_is_vbe_and_the_drop_across_r1(figures):
+    # Q2's base current drops 0.2 mV across R3, which is part of delta VBE but not
+    # of the drop across R2. R1/R2 would multiply it into 1.6 mV of E.
+    vbe_q1 = figures["fb_27"] - figures["ec_27"]
+    across_r2 = 1e-3 * figures["cell_dvbe_mv"] - (figures["fb_27"] - figures["b2_27"])
+    hand = vbe_q1 + 2 * resistor("r1") / resistor("r2") * across_r2
+    assert figures["cell_e"] == pytest.approx(hand, abs=2e-3)
+
+
+# BOX TC
+def test_box_tc_from_the_printed_points(figures):
+    assert figures["cell_e"] == figures["e_27"]
+    for point in ("e_cold", "e_27", "e_hot"):
+        assert figures["e_min"] <= figures[point] <= figures["e_max"]
+    hand = 1e6 * (figures["e_max"] - figures["e_min"]) / (figures["e_27"] * SPAN_C)
+    # Seven printed digits leave about 0.01 ppm/C
+    assert figures["cell_tc_ppm"] == pytest.approx(hand, abs=0.02)
