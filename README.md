@@ -59,7 +59,7 @@ The array is a 3 x 3 array of units of 7 x 7 npn13G2 devices with Q1 in the cent
 
 ## Why the cell is sized as it is
 
-The figures in this section come from the runs of `make fit size check-relations` and `make signoff report-cell` in the CI run named under CI below.
+The figures in this section come from `make fit size check-relations` and `make signoff report-cell` in the CI run named under CI below.
 
 We fit VBE(T) of one npn13G2 at Q1's device current (I/k = 90.2 nA, proportional to T) and at an eighth of it. The kit's VBIC model scales every kT/q by NF(T), so equation 11 is fitted in that form. Vg0, m and NF come out equal at the three HBT corners, and only VBE0 moves.
 
@@ -110,4 +110,4 @@ The kit's KLayout LVS deck removes devices whose terminals all sit on one net, o
 
 `.ci/run` installs what it uses, runs `make test`, runs the fit, the sizing and the relation checks, rebuilds the netlists and layouts from source, runs the array check, the netlist check and the kit's KLayout LVS, prints signoff/pending, runs `signoff run signoff/bgr.toml` whole and prints the cell report. It fails when any step fails.
 
-We timed one whole `.ci/run` on a clean clone of commit b5dc623 under `taskset -c 0,1`, with an empty HOME and no pip cache. It took 152 s of wall time. pytest reported 107 s for the tests, of which the ideal-loop bench of the cell takes 38 s (its three temperature runs, timed alone on the same two cores). signoff reported 9 s each for drc, lvs and pex, and 7 s for the two faults.
+We timed one whole `.ci/run` on a clean clone of commit eeaa3b2 under `taskset -c 0,1`, with an empty HOME and no pip cache. It took 201 s of wall time and ended SIGNOFF OPEN with only the spec group open. pytest reported 86 s for the tests. `pavrefsizer check` makes five bench runs of about 4 s each, 23 s in all on the same two cores. signoff reported 10 s for drc, 8 s each for lvs and pex, 39 s for the spec group, where the cell bench runs at six corners, and 8 s for the two faults. The figures in the section above are that run's.
