@@ -68,7 +68,8 @@ Findings of the first review
      - Centre the PTAT term between the crossing corners, correct curvature
        at the typical corner, budget each systematic term.
      - In part. ``pavrefsizer size`` prints the curvature, the mismatch
-       tilt, the R1/R2 count error and the TC per 0.1 mV of ΔVBE error.
+       tilt, the R1/R2 count error and the TC per 0.1 mV of ΔVBE error,
+       and tests/test_sizing.py covers each of those figures.
        The cell's stretch rows print its box TC after extraction at all six
        corners, 31.2 ppm/C at hbt_bcs_res_wcs in the signoff run the README
        names. The tc row of bgr waits for bgr.
