@@ -5,7 +5,7 @@ DESIGN := designs/bgr.toml
 GDS := build/gds/bgr_cell.gds
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install fit size check-relations netlist check-netlist layout check-layout lvs-klayout signoff report-cell test clean
+.PHONY: all install fit size centre check-relations check-trim netlist check-netlist layout check-layout lvs-klayout signoff report-cell test clean
 
 all: install netlist layout check-layout signoff
 
@@ -29,6 +29,10 @@ size: install
 check-relations: install
 	$(VENV)/bin/pavrefsizer check --design $(DESIGN) --pending signoff/pending
 
+# The default trim code is a design choice, so CI does not rewrite it
+centre: install
+	$(VENV)/bin/pavrefsizer centre --design $(DESIGN)
+
 # VIEWS FROM THE DESIGN POINT
 netlist: install
 	$(VENV)/bin/pavrefsizer netlist --design $(DESIGN) --out cells
@@ -36,10 +40,15 @@ netlist: install
 check-netlist: netlist
 	$(VENV)/bin/pavrefsizer check netlist --cells cells
 
+check-trim: netlist
+	$(VENV)/bin/pavrefsizer check trim
+
 layout: $(GDS)
 
+# The kit's PCell library preprocesses into a fixed file name in the temporary
+# folder, so two builds at once (signoff's faults) each get a folder of their own
 $(GDS): layout/bgr_cell.py $(DESIGN)
-	$(KLAYOUT) -zz -r layout/bgr_cell.py -rd design=$(DESIGN) -rd out=$@
+	TMPDIR=$$(mktemp -d) $(KLAYOUT) -zz -r layout/bgr_cell.py -rd design=$(DESIGN) -rd out=$@
 
 check-layout: $(GDS)
 	$(KLAYOUT) -zz -r layout/array_check.py -rd gds=$(GDS) -rd design=$(DESIGN)
@@ -76,4 +85,4 @@ test: install
 	$(VENV)/bin/pytest -q tests
 
 clean:
-	rm -rf build/gds build/signoff build/lvs_klayout build/check build/fit
+	rm -rf build/gds build/signoff build/lvs_klayout build/check build/fit build/trim build/centre

@@ -5,8 +5,27 @@ bgr_cell with an ideal loop, typical corner
 
 .include ../cells/bgr_cell.spice
 
+* KLU solves this many devices in seconds where the default solver can
+* spend minutes in gmin stepping.
+.option klu
+
 * CELL
-Xcell c1 c2 fb 0 bgr_cell
+Xcell c1 c2 fb r1b 0 bgr_cell
+
+* R1 TRIM AT THE DEFAULT CODE
+* Code 19 leaves 12 trim units below the cell's R1, as bgr_core does.
+XRT_1 r1b rt_1 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_2 rt_1 rt_2 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_3 rt_2 rt_3 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_4 rt_3 rt_4 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_5 rt_4 rt_5 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_6 rt_5 rt_6 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_7 rt_6 rt_7 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_8 rt_7 rt_8 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_9 rt_8 rt_9 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_10 rt_9 rt_10 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_11 rt_10 rt_11 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_12 rt_11 0 0 rppd w=1e-06 l=5e-07 b=0 m=1
 
 * COLLECTORS AT 1.2 V
 Vcollector collector 0 1.2
@@ -22,11 +41,11 @@ Vbase drive fb 0
 
 * DIVIDER
 * R4 only carries current to vout, so the bench adds its drop after the sweep.
-R5 fb 0 208.402k
+R5 fb 0 208.334k
 
 .control
 set numdgt = 12
-let r4 = 151.598k
+let r4 = 151.042k
 
 * OPERATING POINT AT 27 C
 let e_27 = 0
@@ -35,7 +54,7 @@ let vout = 0
 option temp = 27
 op
 let e_27 = v(fb)
-let base_27_ua = 1e6 * (i(Vbase) - v(fb) / 208.402k)
+let base_27_ua = 1e6 * (i(Vbase) - v(fb) / 208.334k)
 let vout = v(fb) + r4 * i(Vbase)
 
 * TEMPERATURE SWEEP

@@ -2,8 +2,27 @@ bgr_cell with load resistors and an amplifier, Fig. 2 of Brokaw
 
 .include ../cells/bgr_cell.spice
 
+* KLU solves this many devices in seconds where the default solver can
+* spend minutes in gmin stepping.
+.option klu
+
 * CELL
-Xcell c1 c2 fb 0 bgr_cell
+Xcell c1 c2 fb r1b 0 bgr_cell
+
+* R1 TRIM AT THE DEFAULT CODE
+* Code 19 leaves 12 trim units below the cell's R1, as bgr_core does.
+XRT_1 r1b rt_1 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_2 rt_1 rt_2 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_3 rt_2 rt_3 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_4 rt_3 rt_4 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_5 rt_4 rt_5 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_6 rt_5 rt_6 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_7 rt_6 rt_7 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_8 rt_7 rt_8 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_9 rt_8 rt_9 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_10 rt_9 rt_10 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_11 rt_10 rt_11 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_12 rt_11 0 0 rppd w=1e-06 l=5e-07 b=0 m=1
 
 * LOAD RESISTORS
 * The cell does not see the corner's supply. A fixed 1.3 V over 20k holds the
@@ -16,66 +35,63 @@ Vsense1 sense1 c1 0
 Vsense2 sense2 c2 0
 
 * AMPLIFIER
-* Newton fails on this loop unless the output is limited, here by a tanh to
-* 0.8 to 1.3 V. The output rests at 1.05 V, so the cell has no state without
-* current. A gain of 1e5 over 20k leaves at most 0.25 V / 2e9 Ohm, near 0.1 nA
-* or 0.003 % of the collector current, between the two sides.
-Bamplifier fb 0 V = 1.05 + 0.25 * tanh(1e5 * (v(c1) - v(c2)) / 0.25)
+* An ideal amplifier settles where the collectors sit at one voltage. Newton
+* fails on a closed loop of that gain on the extracted cell, so the bench
+* forces fb and finds the balance by a sweep at each temperature.
+Vfb fb 0 1.04
 
 .control
-set num_threads=1
+set numdgt = 12
+let temps = vector(13) * 15 - 40
+let temps[12] = 27
+let e_all = temps * 0
+let dvbe_all = temps * 0
+let current_all = temps * 0
+let fb_all = temps * 0
+let b2_all = temps * 0
+let e2_all = temps * 0
+let ec_all = temps * 0
+let index = 0
 
-* FIGURES AT 27 C
-* Made here in the constants plot, so that they outlive the plot of the op.
-let cell_e = 0
-let e_27 = 0
-let fb_27 = 0
-let b2_27 = 0
-let e2_27 = 0
-let ec_27 = 0
-let cell_dvbe_mv = 0
-let cell_i_ua = 0
-let imbalance_27_pct = 0
-
-* OPERATING POINT AT 27 C
-option temp = 27
-op
-let cell_e = v(fb)
-let e_27 = v(fb)
-let fb_27 = v(fb)
-let b2_27 = v(xcell.b2)
-let e2_27 = v(xcell.e2)
-let ec_27 = v(xcell.ec)
-let cell_dvbe_mv = 1e3 * ((v(fb) - v(xcell.ec)) - (v(xcell.b2) - v(xcell.e2)))
-let cell_i_ua = 0.5e6 * (i(Vsense1) + i(Vsense2))
-let imbalance_27_pct = abs(200 * (i(Vsense1) - i(Vsense2)) / (i(Vsense1) + i(Vsense2)))
-
-* TEMPERATURE SWEEP
-* Steps of 15 C read the box TC within 0.5 ppm/C of steps of 5 C at tt.
-dc temp -40 125 15
-let e_sweep = v(fb)
-let e_cold = e_sweep[0]
-let e_hot = e_sweep[length(e_sweep) - 1]
-let e_max = vecmax(e_sweep)
-let e_min = vecmin(e_sweep)
-if e_27 > e_max
-  let e_max = e_27
-end
-if e_27 < e_min
-  let e_min = e_27
-end
-let cell_tc_ppm = 1e6 * (e_max - e_min) / (e_27 * 165)
-let imbalance_pct = vecmax(abs(200 * (i(Vsense1) - i(Vsense2)) / (i(Vsense1) + i(Vsense2))))
-if imbalance_27_pct > imbalance_pct
-  let imbalance_pct = imbalance_27_pct
-end
-
-* AMPLIFIER RANGE
-if imbalance_pct > 0.1
-  echo "error: the collector currents differ by more than 0.1 %, the amplifier left its range"
+* TEMPERATURE LOOP
+while index < length(temps)
+  let t = temps[index]
+  option temp = $&t
+  dc Vfb 0.90 1.20 2m
+  let split = v(c1) - v(c2)
+  let dvbe = v(fb) - v(xcell.ec) - v(xcell.b2) + v(xcell.e2)
+  let current = 0.5 * (i(Vsense1) + i(Vsense2))
+  meas dc e_found find v(fb) when split=0
+  meas dc dvbe_found find dvbe when split=0
+  meas dc current_found find current when split=0
+  meas dc b2_found find v(xcell.b2) when split=0
+  meas dc e2_found find v(xcell.e2) when split=0
+  meas dc ec_found find v(xcell.ec) when split=0
+  let e_all[index] = e_found
+  let dvbe_all[index] = dvbe_found
+  let current_all[index] = current_found
+  let b2_all[index] = b2_found
+  let e2_all[index] = e2_found
+  let ec_all[index] = ec_found
+  destroy
+  let index = index + 1
 end
 
 * FIGURES
+* Index 12 is 27 C, and 0 and 11 are -40 and 125 C
+let cell_e = e_all[12]
+let e_27 = e_all[12]
+let e_cold = e_all[0]
+let e_hot = e_all[11]
+let e_max = vecmax(e_all)
+let e_min = vecmin(e_all)
+let cell_tc_ppm = 1e6 * (e_max - e_min) / (e_27 * 165)
+let cell_dvbe_mv = 1e3 * dvbe_all[12]
+let cell_i_ua = 1e6 * current_all[12]
+let fb_27 = e_all[12]
+let b2_27 = b2_all[12]
+let e2_27 = e2_all[12]
+let ec_27 = ec_all[12]
 print cell_e
 print cell_tc_ppm
 print cell_dvbe_mv
@@ -89,7 +105,6 @@ print fb_27
 print b2_27
 print e2_27
 print ec_27
-print imbalance_pct
 .endc
 
 .end

@@ -2,8 +2,12 @@ bgr_cell balance at three temperatures for pavrefsizer check
 
 .include ../build/check/bgr_cell_scaled.spice
 
+* KLU solves this many devices in seconds where the default solver can
+* spend minutes in gmin stepping.
+.option klu
+
 * CELL
-Xcell c1 c2 fb 0 bgr_cell r1_scale={r1_scale} r3_scale={r3_scale}
+Xcell c1 c2 fb 0 0 bgr_cell r1_scale={r1_scale} r3_scale={r3_scale}
 
 * COLLECTORS AT 1.2 V
 Vcollector collector 0 1.2

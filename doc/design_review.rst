@@ -59,8 +59,10 @@ Findings of the first review
        offsets, keeps the untrimmed box TC at the typical corner at or below
        40 ppm/C. It gives k = 49 (38.97 ppm/C by hand), and the array check
        confirms 49 and 392 devices on the GDS. tests/test_sizing.py covers
-       the choice of unit. The tc_mc and tc_3sigma rows and the study of k
-       against area are not built yet.
+       the choice of unit. On the schematic in the signoff run that the README names under CI, tc_3sigma reads 39.99
+       ppm/C and tc_mc misses at one sample of 30 (44.1 ppm/C), which
+       stands in signoff/pending. The study of k against area is not built
+       yet.
    * - 6
      - The TC budget at the crossing corners leaves almost nothing, with
        38 ppm/C from the ideal cell at hbt_wcs_res_bcs.
@@ -71,8 +73,9 @@ Findings of the first review
        tilt, the R1/R2 count error and the TC per 0.1 mV of ΔVBE error,
        and tests/test_sizing.py covers each of those figures.
        The cell's stretch rows print its box TC after extraction at all six
-       corners, 31.2 ppm/C at hbt_bcs_res_wcs in the signoff run the README
-       names. The tc row of bgr waits for bgr.
+       corners. ``pavrefsizer centre`` sets the default code between the
+       crossing corners (tests/test_centre.py), and the tc row on the
+       schematic reads 31.7 and 35.8 ppm/C there and 11.8 at tt in the signoff run that the README names under CI.
    * - 7
      - The hand ΔVBE is 2.4 to 2.8 % low without the fitted emission
        coefficient.
@@ -87,8 +90,10 @@ Findings of the first review
      - medium
      - Budget VGS with body effect, collectors near 1.2 V, or npn13G2
        cascodes counted in the VCE row.
-     - Not built yet. The vce row at both supplies and three temperatures
-       at every corner, and each VCB printed by the op bench.
+     - hv NMOS cascodes with a replica in their bias branch, budgeted with
+       body effect by ``pavrefsizer size`` (tests/test_budgets.py). The vce
+       row on the schematic holds at all 36 conditions (at most 1.27 V) in
+       the signoff run that the README names under CI, and benches/op.spice prints each VCB of Q1 and Q2.
    * - 9
      - CI could run past 60 minutes.
      - medium
@@ -107,7 +112,10 @@ Findings of the first review
      - Good line regulation reads as a unit error.
      - medium
      - line_mv under as_printed, compared once with two operating points.
-     - Not built yet. The line bench and its one-point comparison test.
+     - benches/line.spice lists line_mv under as_printed, and
+       tests/test_benches.py compares its ends with two operating points at
+       2.7 V and 3.6 V. The line row on the schematic reads at most 2.31 mV
+       in the signoff run that the README names under CI.
 
 Cases of the second review
 --------------------------
@@ -150,10 +158,11 @@ the key given here.
    * - 4
      - tc_mc relies on curvature correction that has no circuit, and rhigh
        may not set a ratio.
-     - The correction circuit is chosen before the whole reference is
-       netlisted, with its place in the topology, the budgets and
-       ``pavrefsizer size``, and the resistor types it may use.
-     - release:curvature
+     - The plan dropped curvature correction from the first release and
+       sizes k for tc_mc at the typical corner. bgr_core has no correction
+       circuit, and rhigh sets no ratio (bias and start-up only). The tc_mc
+       row on the schematic in the signoff run that the README names under CI misses at one sample.
+     - release:curvature, bgr:spec:tc_mc/schematic
 
 Repairs to bgr_cell
 -------------------
@@ -219,3 +228,33 @@ should, or is a listed miss.
        the box TC against its extremes, and the vout and tc rows, which now
        pass. Its bench gives 1.7993 V and 11.8 ppm/C on the committed
        design point.
+
+Review of the changed plan
+--------------------------
+
+Two findings of the review of the changed plan bear on the circuit of
+bgr_core. The others wait for the loop, step and start-up benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 18
+     - The default code and k left an offset out.
+     - The default code centres the crossing corners, and the k rule counts
+       the mirror's and the default code's offsets.
+     - ``pavrefsizer centre`` chose code 19 (31.7 and 35.8 ppm/C at the
+       crossing corners), tests/test_centre.py, and the tc row at all six
+       corners in the signoff run that the README names under CI.
+   * - 19
+     - A quarter LSB a switch leaves slope after trim.
+     - The sum of the five on-resistances stays below a quarter LSB, and
+       the gates take their level through rhigh.
+     - ``pavrefsizer size`` prints 0.456 mV for five switches against a
+       quarter LSB of 0.582 mV at ss_hot. ``pavrefsizer check trim``
+       (doc/trim_check.rst, tests/test_trim_check.py) finds no step above
+       1.07 LSB.

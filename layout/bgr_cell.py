@@ -17,7 +17,7 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
-TEXT = {METAL1: (8, 25), METAL4: (50, 25)}
+TEXT = {METAL1: (8, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 # npn13G2 (Nx = 1) terminals, relative to the PCell origin
 COLLECTOR_TOP = 1.25
@@ -282,6 +282,12 @@ def build(design):
             draw.box(METAL3, ring_left - PAD / 2, track_y - TRACK / 2, max(xs) + PAD / 2, track_y + TRACK / 2)
             draw.via_stack(ring_left, track_y, 1, 3)
             return
+        if net == "r1b":
+            # r1b has no trunk, its track runs out to the cell's left edge
+            left = min(trunk_x.values()) - TRUNK_WIDTH / 2
+            draw.box(METAL3, left, track_y - TRACK / 2, max(xs) + PAD / 2, track_y + TRACK / 2)
+            draw.text(METAL3, net, left + TRACK / 2, track_y)
+            return
         draw.box(METAL3, trunk_x[net] - TRUNK_WIDTH / 2, track_y - TRACK / 2, max(xs) + PAD / 2, track_y + TRACK / 2)
         draw.square(VIA3, trunk_x[net], track_y, VIA)
         trunk_span[net].append(track_y)
@@ -304,7 +310,7 @@ def build(design):
         strap_y["bottom", name] = y
         y -= RES_STRAP_GAP
     terminal_y = {"b2": RES_TOP_TERMINAL_Y}
-    for net in ("e2", "ec", "fb"):
+    for net in ("e2", "ec", "fb", "r1b"):
         terminal_y[net] = y
         y -= RES_STRAP_GAP
 
@@ -335,7 +341,7 @@ def build(design):
         if top_level > 1:
             draw.via_stack(x, target_y, 1, top_level)
 
-    ends = {"r1": ("ec", "vss"), "r2": ("e2", "ec"), "r3": ("fb", "b2")}
+    ends = {"r1": ("ec", "r1b"), "r2": ("e2", "ec"), "r3": ("fb", "b2")}
     terminal_x = {net: [] for net in terminal_y}
     for name, segments in chains.items():
         for index in range(len(segments) - 1):
@@ -351,11 +357,10 @@ def build(design):
         terminals = [(ends[name][0], first[0], first[1], "bottom"),
                      (ends[name][1], last[0], last[2] if last_side == "top" else last[1], last_side)]
         for net, x, pad_y, side in terminals:
-            target_y, level = (ring_bottom, 1) if net == "vss" else (terminal_y[net], 3)
-            if net != "vss":
-                terminal_x[net].append(x)
+            target_y = terminal_y[net]
+            terminal_x[net].append(x)
             if (target_y > pad_y) == (side == "top"):
-                stub(x, pad_y, target_y, level)
+                stub(x, pad_y, target_y, 3)
                 continue
             # The target lies across the segment body, so the lead rises to
             # Metal4 at the pad and crosses over the body and the straps.
@@ -363,7 +368,7 @@ def build(design):
             draw.via_stack(x, pad_centre, 1, 4)
             draw.box(METAL4, x - STRIP / 2, min(pad_centre, target_y) - PAD / 2,
                      x + STRIP / 2, max(pad_centre, target_y) + PAD / 2)
-            draw.via_stack(x, target_y, level, 4)
+            draw.via_stack(x, target_y, 3, 4)
 
     for net, xs in terminal_x.items():
         track(net, terminal_y[net], xs)

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import check, design, netlist, netlist_check, report, sizing, spice, vbe_fit
+from . import budgets, centre, check, design, netlist, netlist_check, report, sizing, spice, trim_check, vbe_fit
 
 
 class _Parser(argparse.ArgumentParser):
@@ -14,14 +14,14 @@ class _Parser(argparse.ArgumentParser):
 def _netlist(args):
     point = design.load(args.design)
     source = Path(args.design).as_posix()
-    target = netlist.write(point, source, args.out)
+    targets = netlist.write(point, source, args.out)
     array = point.array
     resistors = point.resistors
     segments = resistors.r1.segments + resistors.r2.segments + resistors.r3.segments
     print(
-        f"wrote {target.as_posix()}: {array.q1} Q1, {array.q2} Q2, "
-        f"{array.dummies} dummy {array.device}, {segments} {netlist.RESISTOR} segments, "
-        f"{2 * resistors.dummies_each_end} dummy {netlist.RESISTOR}"
+        f"wrote {', '.join(target.as_posix() for target in targets)}: {array.q1} Q1, {array.q2} Q2, "
+        f"{array.dummies} dummy {array.device}, {segments} {netlist.RESISTOR} segments in the cell, "
+        f"{2 * resistors.dummies_each_end} dummy {netlist.RESISTOR}, default trim code {point.core.default_code}"
     )
 
 
@@ -47,9 +47,26 @@ def _size(args):
     width = max(len(figure.name) for figure in result.figures)
     for figure in result.figures:
         print(f"{figure.name.ljust(width)}  {figure.value:12.6g} {figure.unit:6}  {figure.source}")
+    print()
+    for line in budgets.lines(point, args.folder, args.cores, fit=fit, limits=args.limits):
+        print(line)
     if args.write:
-        sizing.write(point, result, args.design, " ".join(["pavrefsizer", *sys.argv[1:]]))
+        sizing.write(point, result, args.design, "pavrefsizer size --write")
         print(f"wrote {Path(args.design).as_posix()}")
+
+
+def _centre(args):
+    point = design.load(args.design)
+    table = centre.run(point, args.folder, args.cores, centre.codes_around(point.core.default_code))
+    chosen = centre.choose(table)
+    print(f"{'code':>4}  " + "  ".join(f"{corner:>16}" for corner in centre.CROSSING) + "  worst")
+    for code in sorted(table):
+        values = [table[code][corner] for corner in centre.CROSSING]
+        mark = "  chosen" if code == chosen else ""
+        print(f"{code:>4}  " + "  ".join(f"{value:16.2f}" for value in values) + f"  {max(values):5.2f}{mark}")
+    if args.write:
+        centre.write(args.design, chosen)
+        print(f"wrote default_code = {chosen} to {Path(args.design).as_posix()}")
 
 
 def _check_relations(args):
@@ -64,6 +81,17 @@ def _check_relations(args):
     for line in lines:
         print(line)
     return 1 if failed else 0
+
+
+def _check_trim(args):
+    lines, faults = trim_check.report(trim_check.run(args.folder))
+    for line in lines + faults:
+        print(line)
+    if faults:
+        print(f"trim check: FAIL, {len(faults)} faults")
+        return 1
+    print("trim check: pass")
+    return 0
 
 
 def _report_cell(args):
@@ -89,8 +117,17 @@ def _parser():
     command.add_argument("--design", default="designs/bgr.toml", help="design point")
     command.add_argument("--fit", default="designs/vbe_fit.toml", help="fitted figures")
     command.add_argument("--limits", default="signoff/bgr.limits.toml", help="locked specification")
+    command.add_argument("--folder", default="build/budgets", help="run folders of the device bench")
+    command.add_argument("--cores", type=int, default=2, help="ngspice runs at once")
     command.add_argument("--write", action="store_true", help="rewrite the design point")
     command.set_defaults(run=_size)
+
+    command = commands.add_parser("centre", help="choose the default trim code between the crossing corners")
+    command.add_argument("--design", default="designs/bgr.toml", help="design point")
+    command.add_argument("--folder", default="build/centre", help="run folders")
+    command.add_argument("--cores", type=int, default=2, help="ngspice runs at once")
+    command.add_argument("--write", action="store_true", help="rewrite the default code in the design point")
+    command.set_defaults(run=_centre)
 
     # CHECKS
     command = commands.add_parser("check", help="hand figures beside simulation, or a check of the views")
@@ -105,6 +142,9 @@ def _parser():
     command.add_argument("files", nargs="*", metavar="FILE", help="netlists to check instead of a folder")
     command.add_argument("--cells", help="folder whose .spice files are checked, cells by default")
     command.set_defaults(run=_check_netlist)
+    command = checks.add_parser("trim", help="vout at every trim code of bgr_core at tt and 27 C")
+    command.add_argument("--folder", default="build/trim", help="run folder")
+    command.set_defaults(run=_check_trim)
 
     # REPORTS
     command = commands.add_parser("report", help="signoff's figures beside the hand figures")

@@ -80,11 +80,64 @@ class Resistors:
 
 
 @dataclass(frozen=True)
+class Core:
+    mirror_w_um: float
+    mirror_l_um: float
+    cascode_w_um: float
+    cascode_l_um: float
+    sink_w_um: float
+    sink_l_um: float
+    buffer_copies: int
+    cc_side_um: float
+    decoupling_side_um: float
+    pass_w_um: float
+    pass_l_um: float
+    pass_fingers: int
+    replica_ratio: int
+    pulldown_unit_w_um: float
+    pulldown_l_um: float
+    pulldown_ratio: int
+    pulldown_reference_w_um: float
+    bias_w_um: float
+    bias_l_um: float
+    bias_top_segments: int
+    bias_bottom_segments: int
+    trim_w_um: float
+    trim_l_um: float
+    trim_unit_ohm: float
+    switch_w_um: float
+    switch_l_um: float
+    switch_fingers: int
+    gate_w_um: float
+    gate_l_um: float
+    divider_w_um: float
+    divider_l_um: float
+    divider_segment_ohm: float
+    r4_segments: int
+    r5_segments: int
+    startup_w_um: float
+    startup_l_um: float
+    startup_segments: int
+    startup_sense_w_um: float
+    startup_w_um_switch: float
+    startup_l_um_switch: float
+    default_code: int
+
+
+CORE_INTEGERS = {
+    "buffer_copies", "pass_fingers", "replica_ratio", "pulldown_ratio", "bias_top_segments",
+    "bias_bottom_segments", "switch_fingers", "r4_segments", "r5_segments", "startup_segments",
+}
+TRIM_CODES = 32
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     bias: Bias
     array: Array
     resistors: Resistors
+    core: Core
 
 
 class _Reader:
@@ -194,4 +247,16 @@ def load(path):
         r5_ohm=read.number("resistor.r5.ohm"),
         dummies_each_end=read.integer("resistor.dummies.each_end"),
     )
-    return Design(path=path, bias=bias, array=array, resistors=resistors)
+    # CORE
+    values = {}
+    for field in Core.__dataclass_fields__:
+        key = f"core.{field}"
+        if field == "default_code":
+            values[field] = read.integer(key, least=0)
+            if values[field] >= TRIM_CODES:
+                raise read.fail(key, f"must be below {TRIM_CODES}, got {values[field]}")
+        elif field in CORE_INTEGERS:
+            values[field] = read.integer(key)
+        else:
+            values[field] = read.number(key)
+    return Design(path=path, bias=bias, array=array, resistors=resistors, core=Core(**values))

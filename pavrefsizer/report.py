@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import brokaw, design, kit as kits, sizing, vbe_fit
+from . import brokaw, design, kit as kits, reference, sizing, vbe_fit
 
 TYPICAL = "tt"
 KELVIN = 273.15
@@ -82,14 +82,16 @@ def simulated(report_json, corners):
 
 # HAND FIGURES
 def hand_figures(point, fit):
-    # As `pavrefsizer size` has them, at the design's current and R1/R2
+    # As `pavrefsizer size` has them, at the design's current and R1/R2 with the
+    # default code's trim, as the cell bench draws it
     room = KELVIN + ROOM_C
     resistors = point.resistors
     nf = brokaw.emission_coefficient(room, fit.nf0, fit.nf_tc, fit.t0_k)
     dvbe = brokaw.delta_vbe(room, point.array.ratio, nf)
     current = dvbe / resistors.r2.ohm
     vbe = fit.vbe0 + nf * brokaw.thermal_voltage(room) * math.log(current / point.array.k / fit.current0_a)
-    e = vbe + brokaw.vr1(resistors.r1.ohm, resistors.r2.ohm, dvbe)
+    r1 = resistors.r1.ohm + reference.trim_ohm(point.core, point.core.default_code)
+    e = vbe + brokaw.vr1(r1, resistors.r2.ohm, dvbe)
     temps = np.linspace(KELVIN + COLD_C, KELVIN + HOT_C, int(HOT_C - COLD_C) + 1)
     return {
         "cell_e": e,

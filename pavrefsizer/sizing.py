@@ -1,6 +1,6 @@
 import math
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +20,7 @@ LARGEST_UNIT = 12
 # R2's count may move the current this far from the current budget's figure
 CURRENT_WINDOW = 0.15
 LENGTH_GRID_UM = 0.01
+TRIM_UNITS = 31
 
 
 class SizingError(ValueError):
@@ -47,6 +48,9 @@ class Sizing:
     r1_segments: int
     r2_segments: int
     r3_segments: int
+    default_code: int
+    r4_segments: int
+    r5_segments: int
     r3_length_um: float
     r3_segment_ohm: float
     r1_ohm: float
@@ -171,6 +175,15 @@ def segment_length(ohm, first, second):
     return round(length / LENGTH_GRID_UM) * LENGTH_GRID_UM
 
 
+def trim_split(r1_target, segment_ohm, unit_ohm):
+    # The cell holds whole segments below the target less half the trim, and the
+    # code adds 31 - code units, so a code near the middle meets the target
+    cell_count = max(1, round((r1_target - TRIM_UNITS * unit_ohm / 2) / segment_ohm))
+    codes = range(TRIM_UNITS + 1)
+    code = min(codes, key=lambda code: abs(cell_count * segment_ohm + (TRIM_UNITS - code) * unit_ohm - r1_target))
+    return cell_count, code, cell_count * segment_ohm + (TRIM_UNITS - code) * unit_ohm
+
+
 # SIZING
 def size(point, fit, limits):
     vout, tc_limit = vout_target(limits)
@@ -222,7 +235,6 @@ def size(point, fit, limits):
 
     r1_count, r2_count, ratio_error = segment_counts(dvbe / bias.current_budget_a, segment, ratio_for)
     r2 = r2_count * segment
-    r1 = r1_count * segment
     current = dvbe / r2
     vr1 = e_target - vbe_q1(r2)
     note("I", current, "A", f"delta VBE / R2, near {bias.current_budget_a:g} A of the current budget")
@@ -230,8 +242,17 @@ def size(point, fit, limits):
     note("V(R1)", vr1, "V", "E - VBE of Q1")
     note("R1/R2", ratio_for(r2), "", "equation 2, V(R1) / (2 delta VBE)")
     note("R2", r2, "Ohm", f"{r2_count} segments")
-    note("R1", r1, "Ohm", f"{r1_count} segments, R1/R2 off by {100 * ratio_error:+.3f} %")
-    note("E error of the count ratio", vr1 * ratio_error, "V", "V(R1) x ratio error")
+
+    # R1 AS CELL SEGMENTS AND TRIM
+    r1_target = ratio_for(r2) * r2
+    cell_count, code, r1 = trim_split(r1_target, segment, point.core.trim_unit_ohm)
+    ratio_error = r1 / r1_target - 1
+    unit = point.core.trim_unit_ohm
+    note("R1", r1, "Ohm", f"{cell_count} segments in the cell and code {code} of the trim, off by {100 * ratio_error:+.3f} %")
+    note("hand trim code", code, "", f"the design holds {point.core.default_code}, centred by `pavrefsizer centre`")
+    note("trim range", 100 * TRIM_UNITS * unit / r1, "% of R1", f"{TRIM_UNITS} units of {unit:g} Ohm")
+    note("trim step in E", 2 * current * unit, "V", "2I x one unit")
+    note("E error of the code", vr1 * ratio_error, "V", "V(R1) x R1 error")
     note("TC of that error", 1e6 * brokaw.error_tc(vr1 * ratio_error, TEMP0_K) / e_target, "ppm/C",
          "appendix A, delta E / T")
     note("TC per 0.1 mV of delta VBE error", 1e6 * 1e-4 * 2 * r1 / r2 / TEMP0_K / e_target, "ppm/C",
@@ -239,20 +260,25 @@ def size(point, fit, limits):
 
     # DIVIDER AND R3
     e_cell = vbe_q1(r2) + 2 * (r1 / r2) * dvbe
-    r5 = e_cell / bias.divider_current_a
-    r4 = r5 * (vout / e_cell - 1)
+    divider = point.core.divider_segment_ohm
+    r5_count = max(1, round(e_cell / bias.divider_current_a / divider))
+    r4_count = max(1, round(r5_count * (vout / e_cell - 1)))
+    r5 = r5_count * divider
+    r4 = r4_count * divider
     r3_target = brokaw.r3_for(r1, r2, r4, r5, bias.p1)
     r3_count = max(1, round(r3_target / resistors.r3.segment_ohm))
     r3_length = segment_length(r3_target / r3_count, resistors.r1, resistors.r3)
     r3_segment = segment_resistance(r3_length, resistors.r1, resistors.r3)
     r3 = r3_count * r3_segment
     note("E", e_cell, "V", "VBE of Q1 + 2 (R1/R2) delta VBE")
-    note("R5", r5, "Ohm", "E / divider current")
-    note("R4", r4, "Ohm", f"R5 (vout / E - 1) for {vout:g} V")
+    note("R5", r5, "Ohm", f"{r5_count} segments, near E / divider current")
+    note("R4", r4, "Ohm", f"{r4_count} segments, near R5 (vout / E - 1) for {vout:g} V")
+    note("vout", e_cell * (1 + r4 / r5), "V", "E (1 + R4/R5)")
     note("R3", r3, "Ohm", f"{r3_count} segments of {r3_length:g} um, equation 4 gives {r3_target:.0f}")
     return Sizing(
         figures=figures, current_a=current, dvbe_v=dvbe, vr1_v=vr1, cell_e_v=e_cell, vout_v=vout,
-        k=k, unit_side=side, r1_segments=r1_count, r2_segments=r2_count, r3_segments=r3_count,
+        k=k, unit_side=side, r1_segments=cell_count, r2_segments=r2_count, r3_segments=r3_count,
+        default_code=code, r4_segments=r4_count, r5_segments=r5_count,
         r3_length_um=r3_length, r3_segment_ohm=r3_segment,
         r1_ohm=r1, r2_ohm=r2, r3_ohm=r3, r4_ohm=r4, r5_ohm=r5,
     )
@@ -278,8 +304,9 @@ def render(point, result, command):
     lines = [
         f"# Generated by `{command}` from the VBE fit and the locked specification.",
         "# Rerun it rather than edit the sizes by hand. The current budget, the divider",
-        "# current, the array pitch and the R1 and R2 segment are kept from the file it",
-        "# rewrote. The R3 segment follows the rppd line through the R1 and R3 segments.",
+        "# current, the array pitch, the R1 and R2 segment and the core's devices are",
+        "# kept from the file it rewrote. The R3 segment follows the rppd line through",
+        "# the R1 and R3 segments.",
         "",
         "[bias]",
         f"current_a = {result.current_a:.6g}",
@@ -314,7 +341,14 @@ def render(point, result, command):
         "",
         "[resistor.dummies]",
         f"each_end = {resistors.dummies_each_end}",
+        "",
+        "[core]",
     ]
+    # The default code is the one `pavrefsizer centre` chose, not the hand one
+    sized = {"r4_segments": result.r4_segments, "r5_segments": result.r5_segments}
+    for field in fields(point.core):
+        value = sized.get(field.name, getattr(point.core, field.name))
+        lines.append(f"{field.name} = {value if isinstance(value, int) else format(value, 'g')}")
     return "\n".join(lines) + "\n"
 
 

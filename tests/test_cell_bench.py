@@ -1,9 +1,10 @@
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from pavrefsizer import spice
+from pavrefsizer import design, reference, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cell.sp"
@@ -22,7 +23,6 @@ FIGURES = [
     "b2_27",
     "e2_27",
     "ec_27",
-    "imbalance_pct",
 ]
 SPAN_C = 165
 
@@ -32,14 +32,20 @@ def figures(tmp_path_factory):
     return spice.run(BENCH, tmp_path_factory.mktemp("cell_bench"), FIGURES, corner="tt")
 
 
+def r1_with_trim():
+    point = design.load(DESIGN)
+    return point.resistors.r1.ohm + reference.trim_ohm(point.core, point.core.default_code)
+
+
+def test_bench_trim_is_the_default_code():
+    point = design.load(DESIGN)
+    units = re.findall(r"^XRT_\d+ .* rppd w=1e-06 l=5e-07 ", BENCH.read_text(), re.MULTILINE)
+    assert len(units) * point.core.trim_unit_ohm == pytest.approx(reference.trim_ohm(point.core, point.core.default_code))
+
+
 def resistor(name):
     with DESIGN.open("rb") as file:
         return tomllib.load(file)["resistor"][name]["ohm"]
-
-
-# LOOP
-def test_sides_carry_equal_currents(figures):
-    assert figures["imbalance_pct"] < 0.1
 
 
 # HAND FIGURES
@@ -59,7 +65,7 @@ def test_e_is_vbe_and_the_drop_across_r1(figures):
     # of the drop across R2. R1/R2 would multiply it into 1.6 mV of E.
     vbe_q1 = figures["fb_27"] - figures["ec_27"]
     across_r2 = 1e-3 * figures["cell_dvbe_mv"] - (figures["fb_27"] - figures["b2_27"])
-    hand = vbe_q1 + 2 * resistor("r1") / resistor("r2") * across_r2
+    hand = vbe_q1 + 2 * r1_with_trim() / resistor("r2") * across_r2
     assert figures["cell_e"] == pytest.approx(hand, abs=2e-3)
 
 

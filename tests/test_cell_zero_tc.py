@@ -44,6 +44,14 @@ def test_bench_divider_is_the_design_point():
     assert bench_value(r"i\(Vbase\) - v\(fb\) / ([\d.]+)k\)$") == pytest.approx(resistors["r5"]["ohm"])
 
 
+def test_bench_trim_is_the_default_code():
+    core = design()["core"]
+    units = re.findall(r"^XRT_\d+ \S+ \S+ 0 rppd w=1e-06 l=([\d.e-]+) ", BENCH.read_text(), re.MULTILINE)
+    assert len(units) == 31 - core["default_code"]
+    assert all(float(length) * 1e6 == pytest.approx(core["trim_l_um"]) for length in units)
+    assert f"Code {core['default_code']} leaves {len(units)} trim units" in BENCH.read_text()
+
+
 # HAND FIGURES
 def test_vout_is_e_through_the_divider(figures):
     resistors = design()["resistor"]

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from pavrefsizer import brokaw, design
+from pavrefsizer import brokaw, design, reference
 
 DESIGN = Path(__file__).resolve().parents[1] / "designs" / "bgr.toml"
 TOLERANCE = 0.01
@@ -25,6 +25,11 @@ def point():
     return design.load(DESIGN)
 
 
+def r1_with_trim(point):
+    # The cell's R1 with the trim units that the default code leaves in series
+    return point.resistors.r1.ohm + reference.trim_ohm(point.core, point.core.default_code)
+
+
 def test_r2_sets_current(point):
     bias = point.bias
     assert close(point.resistors.r2.ohm, brokaw.r2_for(bias.dvbe_v, bias.current_a))
@@ -32,14 +37,14 @@ def test_r2_sets_current(point):
 
 def test_vr1(point):
     resistors = point.resistors
-    vr1 = brokaw.vr1(resistors.r1.ohm, resistors.r2.ohm, point.bias.dvbe_v)
+    vr1 = brokaw.vr1(r1_with_trim(point), resistors.r2.ohm, point.bias.dvbe_v)
     assert close(vr1, point.bias.vr1_v)
 
 
 def test_r3_cancels_base_current(point):
     resistors = point.resistors
     r3 = brokaw.r3_for(
-        resistors.r1.ohm, resistors.r2.ohm, resistors.r4_ohm, resistors.r5_ohm, point.bias.p1
+        r1_with_trim(point), resistors.r2.ohm, resistors.r4_ohm, resistors.r5_ohm, point.bias.p1
     )
     assert close(resistors.r3.ohm, r3)
 

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from pavrefsizer import cli
@@ -64,6 +65,43 @@ def test_variant_passes_array_check_and_lvs(tmp_path, name):
     matched = run(tree, "signoff", "run", "signoff/bgr.toml", "--only", "lvs")
     assert "PASS  lvs" in matched.stdout, matched.stdout + matched.stderr
     assert "fail bgr_cell" not in matched.stdout
+
+
+# PORTS
+def top_cell_labels(gds):
+    # Labels on x/25 count only where they sit on the metal x/0 of the top cell
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = set()
+    for metal in (8, 10, 30, 50):
+        text_layer = layout.find_layer(metal, 25)
+        metal_layer = layout.find_layer(metal, 0)
+        if text_layer is None or metal_layer is None:
+            continue
+        shapes = list(db.Region(top.shapes(metal_layer)).merged().each())
+        for text in top.shapes(text_layer).each():
+            point = text.text.trans.disp
+            if any(polygon.inside(point) for polygon in shapes):
+                found.add(text.text.string)
+    return found
+
+
+def test_r1_runs_from_ec_to_its_own_port(tmp_path):
+    tree = variant(tmp_path, [])
+    assert cli.main(["netlist", "--design", str(tree / "designs" / "bgr.toml"), "--out", str(tree / "cells")]) == 0
+    lines = (tree / "cells" / "bgr_cell.spice").read_text().splitlines()
+    subckt = next(line.split() for line in lines if line.startswith(".subckt"))
+    assert subckt[2:] == ["c1", "c2", "fb", "r1b", "vss"]
+    r1 = [line.split() for line in lines if line.startswith("XR1_")]
+    assert (r1[0][1], r1[-1][2]) == ("ec", "r1b")
+    assert all("r1b" not in fields[1:3] for fields in r1[:-1])
+
+    built = generate(tree)
+    assert built.returncode == 0, built.stdout + built.stderr
+    labels = top_cell_labels(tree / "build" / "gds" / "bgr_cell.gds")
+    assert "r1b" in labels
+    assert set(subckt[2:]) <= labels
 
 
 # BUILDS THAT ARE REFUSED

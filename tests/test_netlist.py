@@ -44,7 +44,7 @@ def test_transistor_pins(lines):
 
 @pytest.mark.parametrize(
     "name, first, last",
-    [("R2", "e2", "ec"), ("R1", "ec", "vss"), ("R3", "fb", "b2")],
+    [("R2", "e2", "ec"), ("R1", "ec", "r1b"), ("R3", "fb", "b2")],
 )
 def test_series_chain(lines, point, name, first, last):
     chain = instances(lines, name)

@@ -26,11 +26,17 @@ def case(name):
 
 
 # COMMITTED CELLS
-@pytest.mark.parametrize("arguments", [[], ["--cells", "cells"], ["cells/bgr_cell.spice"]])
-def test_committed_cells_pass(capsys, arguments):
-    instances = sum(line.startswith("X") for line in CELL.read_text().splitlines())
+@pytest.mark.parametrize("arguments, names", [
+    ([], ["bgr", "bgr_cell", "bgr_core"]),
+    (["--cells", "cells"], ["bgr", "bgr_cell", "bgr_core"]),
+    (["cells/bgr_cell.spice"], ["bgr_cell"]),
+])
+def test_committed_cells_pass(capsys, arguments, names):
+    instances = sum(
+        line.startswith("X") for name in names for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines()
+    )
     status, lines, _ = check(capsys, *arguments)
-    assert lines == [f"netlist check: pass, 1 files, {instances} instances"]
+    assert lines == [f"netlist check: pass, {len(names)} files, {instances} instances"]
     assert status == 0
 
 
@@ -181,3 +187,21 @@ def test_files_and_folder_together_are_refused(capsys):
     assert status == 1
     assert lines == []
     assert error == "pavrefsizer: give netlist files or --cells, not both\n"
+
+
+# THE WHOLE REFERENCE
+@pytest.mark.parametrize("name, element", [
+    ("bgr_core", "Vplanted vout tap 0"),
+    ("bgr", "Bplanted vout vss V = 1.8"),
+])
+def test_planted_ideal_element_in_a_copy_fails(capsys, tmp_path, name, element):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for path in (ROOT / "cells").glob("*.spice"):
+        (cells / path.name).write_text(path.read_text())
+    copy = cells / f"{name}.spice"
+    copy.write_text(copy.read_text().replace(".ends", f"{element}\n.ends"))
+    status, lines, _ = check(capsys, "--cells", str(cells))
+    assert status == 1
+    planted = element.split()[0]
+    assert any(f"{name}.spice" in line and planted in line for line in lines), lines

@@ -72,8 +72,10 @@ def test_hand_figures_at_the_typical_corner():
     assert hand["cell_dvbe_mv"] == pytest.approx(55.038, abs=0.001)
     assert hand["cell_dvbe_mv"] == pytest.approx(1e3 * dvbe, rel=1e-5)
     assert hand["cell_i_ua"] == pytest.approx(1e6 * dvbe / 12446.1, rel=1e-5)
-    # The fit's current is the design's, so VBE of Q1 is VBE0
-    assert hand["cell_e"] == pytest.approx(fit.vbe0 + 2 * 49784.4 / 12446.1 * dvbe, abs=1e-5)
+    # The fit's current is the design's, so VBE of Q1 is VBE0, and R1 is the cell's
+    # 34 segments with 13 trim units of the default code
+    r1 = 34 * 1382.9 + 13 * 198.581
+    assert hand["cell_e"] == pytest.approx(fit.vbe0 + 2 * r1 / 12446.1 * dvbe, abs=1e-5)
 
 
 def test_hand_tc_is_the_hand_curve_of_size():

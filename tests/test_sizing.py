@@ -140,7 +140,9 @@ def test_size_is_consistent():
     assert result.k == result.unit_side**2
     assert result.r2_ohm == pytest.approx(result.r2_segments * point.resistors.r2.segment_ohm)
     assert result.current_a == pytest.approx(result.dvbe_v / result.r2_ohm)
-    assert result.cell_e_v * (1 + result.r4_ohm / result.r5_ohm) == pytest.approx(1.8)
+    # R4 is a whole count of segments, so vout lies within half a segment's share of E
+    half_segment = result.cell_e_v * 0.5 / result.r5_segments
+    assert result.cell_e_v * (1 + result.r4_ohm / result.r5_ohm) == pytest.approx(1.8, abs=half_segment)
     assert result.r3_ohm == pytest.approx(
         brokaw.r3_for(result.r1_ohm, result.r2_ohm, result.r4_ohm, result.r5_ohm),
         abs=point.resistors.r3.segment_ohm / 2,

@@ -53,3 +53,46 @@ ohm = 213.2e3
 
 [resistor.dummies]
 each_end = 2
+
+[core]
+mirror_w_um = 32
+mirror_l_um = 10
+cascode_w_um = 10
+cascode_l_um = 2
+sink_w_um = 4
+sink_l_um = 20
+buffer_copies = 1
+cc_side_um = 36.5
+decoupling_side_um = 25
+pass_w_um = 120
+pass_l_um = 1
+pass_fingers = 12
+replica_ratio = 5
+pulldown_unit_w_um = 4
+pulldown_l_um = 8
+pulldown_ratio = 20
+pulldown_reference_w_um = 16
+bias_w_um = 1
+bias_l_um = 20
+bias_top_segments = 9
+bias_bottom_segments = 18
+trim_w_um = 1
+trim_l_um = 0.5
+trim_unit_ohm = 198.581
+switch_w_um = 300
+switch_l_um = 0.45
+switch_fingers = 30
+gate_w_um = 0.5
+gate_l_um = 50
+divider_w_um = 1
+divider_l_um = 20
+divider_segment_ohm = 5208.36
+r4_segments = 29
+r5_segments = 40
+startup_w_um = 0.5
+startup_l_um = 50
+startup_segments = 27
+startup_sense_w_um = 8
+startup_w_um_switch = 2
+startup_l_um_switch = 1
+default_code = 16

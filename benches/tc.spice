@@ -1,0 +1,33 @@
+bgr box temperature coefficient, -40 to 125 C
+
+.include ../cells/bgr_cell.spice
+.include ../cells/bgr_core.spice
+.include ../cells/bgr.spice
+
+* KLU as in the op bench
+.option klu
+
+Xbgr vdd 0 vout bgr
+Vdd vdd 0 {vdd}
+
+.control
+set numdgt = 12
+dc temp -40 125 5
+let sweep = v(vout)
+let vout_cold = sweep[0]
+let vout_27 = sweep[13]
+let vout_hot = sweep[33]
+let vout_max = vecmax(sweep)
+let vout_min = vecmin(sweep)
+* The sweep holds 27 C only between 25 and 30 C, so it is read there
+let vout_27 = sweep[13] + (sweep[14] - sweep[13]) * 2 / 5
+let tc_ppm = 1e6 * (vout_max - vout_min) / (vout_27 * 165)
+print tc_ppm
+print vout_cold
+print vout_27
+print vout_hot
+print vout_max
+print vout_min
+.endc
+
+.end
