@@ -12,8 +12,8 @@ closed as in bgr and prints vout at each code. The check fails where vout
 rises from one code to the next, and where a step passes 1.5 times the mean
 step (the LSB).
 
-The table is the output of ``make check-trim`` in the CI run that the README
-names. The largest step, 1.07 LSB, lies between codes 15 and 16, where the
+The table is the output of ``make check-trim`` in the CI run of commit 790e42b
+that the README names. The largest step, 1.07 LSB, lies between codes 15 and 16, where the
 four low bits turn off and bit 4 turns on.
 
 ::

@@ -123,33 +123,36 @@ We fit VBE(T) of one npn13G2 at Q1's device current (I/k = 90.2 nA, proportional
 - ΔVBE is NF kT/q ln 8 = 55.04 mV at 27 C (equation 1 with the fitted NF).
 - The target E is the one of least box TC along equation 12 with NF(T), 1.0430 V at 27 C, with 7.8 ppm/C of curvature left.
 - k is the smallest square unit whose 3 sigma mismatch tilt, with 2.4 ppm/C for the mirror and 3.1 ppm/C for the default code, keeps the untrimmed box TC at or below 40 ppm/C. That is k = 49, at 38.97 ppm/C by hand.
-- R2 and R1 are 9 and 36 segments of one rppd segment, so their ratio is a count ratio. The count of R2 is moved within 15 % of the 5 uA current budget for the closest ratio, which is 0.22 % below the wanted one. That leaves E 0.96 mV low, 3.1 ppm/C of tilt, which the R1 trim of bgr_core takes out.
-- I is ΔVBE / R2 = 4.42 uA, R4 and R5 set 1.8 V from E with 5 uA in the divider, and R3 follows equation 4 (21.9 kOhm in 16 segments of 5.06 um).
+- R2 is 9 rppd segments, so I = ΔVBE / R2 = 4.42 uA, near the 5 uA of the current budget.
+- R1 is the cell's 34 segments of the same rppd with the trim units in series. By hand, code 17 meets R1/R2 = 4.009 within 0.19 %, which leaves E 0.84 mV low. `pavrefsizer centre` then moved the default code to 19.
+- R4 and R5 are 29 and 40 segments of 20 um rppd, which set vout = 1.7977 V by hand, and R3 follows equation 4 (21.9 kOhm in 16 segments of 5.05 um).
 
-`pavrefsizer check` puts each relation beside a simulation of the cell at tt. The cell's bases are swept against equal collector currents at 22, 27 and 32 C, and R1/R2 is scaled through the rppd multiplier for the zero-TC search and the forced offset.
+`pavrefsizer check` puts each relation beside a simulation of the cell alone at tt, with r1b at vss. The cell's bases are swept against equal collector currents at 22, 27 and 32 C, and R1/R2 is scaled through the rppd multiplier for the zero-TC search and the forced offset.
 
 | Relation | Hand | Simulated | Tolerance | Verdict |
 |---|---|---|---|---|
 | ΔVBE, equation 1 | 55.04 mV | 55.03 mV | 0.5 % | met |
 | E for zero TC at 27 C, equation 15 | 1.095 V | 1.045 V | 3 mV | listed miss |
 | The same with NF(T) and equation 16 | 1.042 V | 1.045 V | 3 mV | met |
-| vout shift by R3, equations 3 and 4 | -2.85 mV | -3.02 mV | 20 %, same sign | met |
-| Transconductance, equation 9 | 10.24 uS | 9.37 uS | 10 % | met |
+| vout shift by R3, equations 3 and 4 | -2.67 mV | -2.84 mV | 20 %, same sign | met |
+| Transconductance, equation 9 | 10.84 uS | 9.87 uS | 10 % | met |
 | TC of a 3 % R1/R2 offset, appendix A | 41.9 ppm/C | 43.8 ppm/C | 15 % | met |
 | Crossover, section V | | | 15 % | listed, needs the loop bench of bgr_core |
 
 Equation 15 as printed assumes NF = 1 without a TC. With the kit's NF(T), setting dE/dT = 0 at T0 gives (Vg0 + (m - 1) NF0 kT0/q) / (1 + TC T0), and equation 16 adds T0 NF kT0/q times the common TCR of rppd (1.1e-4 /K), 0.9 mV. Both rows stay in the table. The 2.3 mV that is left is not explained by hand. The base currents, which the hand figure leaves out, are the likely part.
 
-After extraction, the cell bench (the paper's Fig. 2, with load resistors and a limited amplifier in the bench) prints these at 27 C, with the box TC from its own sweep of -40 to 125 C.
+After extraction, the cell bench (the paper's Fig. 2, with load resistors and the balance of an ideal amplifier found by a sweep of fb) prints these at 27 C, with the box TC from its own sweep of -40 to 125 C. The bench keeps the 12 trim units of code 19 below R1, as bgr_core does.
 
 | Corner | E (V) | Box TC (ppm/C) | ΔVBE (mV) | I (uA) |
 |---|---|---|---|---|
-| tt | 1.04010 | 12.62 | 55.034 | 4.397 |
-| ss_cold, ss_hot | 1.04445 | 12.52 | 55.035 | 4.000 |
-| ff_hot | 1.03735 | 16.86 | 55.033 | 4.869 |
-| hbt_wcs_res_bcs | 1.04955 | 22.76 | 55.035 | 4.840 |
-| hbt_bcs_res_wcs | 1.03228 | 31.23 | 55.034 | 4.024 |
-| Hand at tt | 1.04201 | 9.61 | 55.038 | 4.422 |
+| tt | 1.03671 | 27.79 | 55.034 | 4.397 |
+| ss_cold, ss_hot | 1.04050 | 21.50 | 55.035 | 4.000 |
+| ff_hot | 1.03466 | 31.73 | 55.033 | 4.869 |
+| hbt_wcs_res_bcs | 1.04688 | 8.56 | 55.035 | 4.840 |
+| hbt_bcs_res_wcs | 1.02831 | 49.80 | 55.034 | 4.024 |
+| Hand at tt | 1.03863 | 17.22 | 55.038 | 4.422 |
+
+The cell's box TC at tt, 27.8 ppm/C, lies well above both its hand figure and the 11.8 ppm/C of bgr's vout at tt. We have not yet traced the difference. The cell bench loads the collectors with 20 kOhm from 1.3 V, so they move with the current, and bgr's vout also carries the base currents through R4.
 
 The kit's KLayout LVS deck removes devices whose terminals all sit on one net, on the layout side only. `make lvs-klayout` therefore drops the same dummies from its copy of the schematic, as signoff's LVS does, and then the deck matches bgr_cell.
 
@@ -157,4 +160,15 @@ The kit's KLayout LVS deck removes devices whose terminals all sit on one net, o
 
 `.ci/run` installs what it uses, runs `make test`, runs the fit, the sizing and the relation checks, rebuilds the netlists and layouts from source, runs the array check, the netlist check and the kit's KLayout LVS, prints signoff/pending, runs `signoff run signoff/bgr.toml` whole and prints the cell report. It fails when any step fails.
 
-We timed one whole `.ci/run` on a clean clone of commit eeaa3b2 under `taskset -c 0,1`, with an empty HOME and no pip cache. It took 201 s of wall time and ended SIGNOFF OPEN with only the spec group open. pytest reported 86 s for the tests. `pavrefsizer check` makes five bench runs of about 4 s each, 23 s in all on the same two cores. signoff reported 10 s for drc, 8 s each for lvs and pex, 39 s for the spec group, where the cell bench runs at six corners, and 8 s for the two faults. The figures in the section above are that run's.
+We timed one whole `.ci/run` on a clean clone of commit 790e42b under `taskset -c 0,1`, with an empty HOME and no pip cache. It took 509 s of wall time and ended SIGNOFF OPEN with only the spec group open. pytest reported 111 s for the tests. signoff reported 12 s for drc, 5 s each for lvs and pex, 281 s for the spec group and 9 s for the two faults. The figures in the sections above are that run's.
+
+One run of each bench at tt on one core (`taskset -c 2`, commit 790e42b) took the times below, and the spec group of that CI run ran op 84 times, tc 36 times, line 6 times and the cell bench 6 times.
+
+| Bench | One run |
+|---|---|
+| benches/op.spice | 1.9 s |
+| benches/tc.spice | 9.7 s |
+| benches/line.spice | 0.9 s |
+| benches/cell.sp | 14.2 s |
+| benches/check_cell.spice | 4.9 s |
+| benches/trim_codes.spice, 32 codes | 40.5 s |
