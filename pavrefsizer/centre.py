@@ -36,6 +36,7 @@ def codes_around(code):
 def run(point, folder, cores, codes):
     folder = Path(folder)
     jobs = []
+    keys = []
     for code in codes:
         variant = dataclasses.replace(point, core=dataclasses.replace(point.core, default_code=code))
         cells = folder / f"code_{code}" / "cells"
@@ -44,11 +45,10 @@ def run(point, folder, cores, codes):
         deck.write_text(BENCH.read_text().replace("../cells/", f"{cells.resolve().as_posix()}/"))
         for corner in CROSSING:
             jobs.append(dict(deck=deck, folder=folder / f"code_{code}" / corner, figures=FIGURES, corner=corner))
-    results = spice.pool(jobs, cores)
+            keys.append((code, corner))
     table = {}
-    for job, figures in zip(jobs, results):
-        code = int(job["folder"].parent.name.removeprefix("code_"))
-        table.setdefault(code, {})[job["corner"]] = figures["tc_ppm"]
+    for (code, corner), figures in zip(keys, spice.pool(jobs, cores)):
+        table.setdefault(code, {})[corner] = figures["tc_ppm"]
     return table
 
 

@@ -135,7 +135,7 @@ def _parser():
     command.add_argument("--fit", default="designs/vbe_fit.toml", help="fitted figures")
     command.add_argument("--folder", default="build/check", help="run folders")
     command.add_argument("--cores", type=int, default=2, help="ngspice runs at once")
-    command.add_argument("--pending", help="pending list whose check: rows are listed misses")
+    command.add_argument("--pending", help="pending list whose release:check_ rows are listed misses")
     command.set_defaults(run=_check_relations)
     checks = command.add_subparsers(dest="check", required=False, metavar="check")
     command = checks.add_parser("netlist", help="check the cell netlists against the kit")

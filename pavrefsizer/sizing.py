@@ -233,7 +233,9 @@ def size(point, fit, limits):
     def ratio_for(r2):
         return (e_target - vbe_q1(r2)) / (2 * dvbe)
 
-    r1_count, r2_count, ratio_error = segment_counts(dvbe / bias.current_budget_a, segment, ratio_for)
+    # R2 takes the count in the current window whose R1/R2 lies nearest a whole
+    # count ratio. R1 itself is split between the cell and the trim below.
+    _, r2_count, _ = segment_counts(dvbe / bias.current_budget_a, segment, ratio_for)
     r2 = r2_count * segment
     current = dvbe / r2
     vr1 = e_target - vbe_q1(r2)
