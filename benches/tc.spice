@@ -12,15 +12,15 @@ Vdd vdd 0 {vdd}
 
 .control
 set numdgt = 12
-dc temp -40 125 5
+* 16 points in 11 C steps keep the extracted runs within CI's time
+dc temp -40 125 11
 let sweep = v(vout)
 let vout_cold = sweep[0]
-let vout_27 = sweep[13]
-let vout_hot = sweep[33]
+let vout_hot = sweep[15]
 let vout_max = vecmax(sweep)
 let vout_min = vecmin(sweep)
-* The sweep holds 27 C only between 25 and 30 C, so it is read there
-let vout_27 = sweep[13] + (sweep[14] - sweep[13]) * 2 / 5
+* The sweep holds 27 C only between 26 and 37 C, so it is read there
+let vout_27 = sweep[6] + (sweep[7] - sweep[6]) / 11
 let tc_ppm = 1e6 * (vout_max - vout_min) / (vout_27 * 165)
 print tc_ppm
 print vout_cold

@@ -11,6 +11,7 @@ else:
     import klayout.db as db
 
 # Run as: klayout -zz -r layout/array_check.py -rd gds=build/gds/bgr_cell.gds -rd design=designs/bgr.toml
+# with -rd cell=NAME to check a cell other than the top cell.
 
 # LAYERS
 ACTIV = (1, 0)
@@ -60,7 +61,7 @@ class Report:
 
 
 # INPUT
-def load(path):
+def load(path, name=None):
     if not os.path.isfile(path):
         raise ArrayCheckError("no GDS at %s" % path)
     layout = db.Layout()
@@ -68,10 +69,15 @@ def load(path):
         layout.read(path)
     except RuntimeError as error:
         raise ArrayCheckError("cannot read %s: %s" % (path, str(error).splitlines()[0])) from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ArrayCheckError("%s has %d top cells, expected one" % (path, len(tops)))
-    top = tops[0]
+    if name:
+        top = layout.cell(name)
+        if top is None:
+            raise ArrayCheckError("%s has no cell named %s" % (path, name))
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise ArrayCheckError("%s has %d top cells, expected one" % (path, len(tops)))
+        top = tops[0]
     top.flatten(True)
     return layout, top
 
@@ -216,10 +222,10 @@ def positions_text(places):
     return shown + (", ..." if len(places) > 4 else "")
 
 
-def inspect(path, k, ratio):
+def inspect(path, k, ratio, cell=None):
     report = Report(str(path))
     violations = report.violations
-    layout, top = load(str(path))
+    layout, top = load(str(path), cell)
     dbu = layout.dbu
     step = round(GRID_STEP_UM / dbu)
     um = lambda value: "%.3f" % (value * dbu)
@@ -271,16 +277,20 @@ def inspect(path, k, ratio):
             elif len(found) > 1:
                 violations.append("%d windows at column %d row %d" % (len(found), column, row))
 
-    # Windows that overlap merge into one on the net, so they are counted
-    # from the drawn shapes.
+    # overlaps and window size
+    # Windows that overlap are counted from the drawn shapes. Two that were merged
+    # before the GDS was written are one polygon, which shows only by its size.
+    drawn = [polygon.bbox().center() for polygon in window_region.each()]
     merged = [polygon.bbox() for polygon in window_region.merged().each()]
-    if window_region.count() != len(merged):
-        drawn = [polygon.bbox() for polygon in window_region.each()]
-        for box in merged:
-            count = sum(1 for shape in drawn if box.contains(shape.center()))
-            if count > 1:
-                column, row = place(box.center().x, x0, pitch_x)[0], place(box.center().y, y0, pitch_y)[0]
-                violations.append("%d emitter windows overlap at column %d row %d" % (count, column, row))
+    size = statistics.mode((box.width(), box.height()) for box in merged)
+    for box in merged:
+        column, row = place(box.center().x, x0, pitch_x)[0], place(box.center().y, y0, pitch_y)[0]
+        count = sum(1 for centre in drawn if box.contains(centre))
+        if count > 1:
+            violations.append("%d emitter windows overlap at column %d row %d" % (count, column, row))
+        elif (box.width(), box.height()) != size:
+            violations.append("window at column %d row %d is %s x %s um, most windows are %s x %s um"
+                              % (column, row, um(box.width()), um(box.height()), um(size[0]), um(size[1])))
 
     # dummies on the outer ring of positions, and (8 - ratio) k more inside
     inner_dummies = []
@@ -341,8 +351,8 @@ def inspect(path, k, ratio):
     return report
 
 
-def check(path, k, ratio):
-    return inspect(path, k, ratio).violations
+def check(path, k, ratio, cell=None):
+    return inspect(path, k, ratio, cell).violations
 
 
 def main():
@@ -350,7 +360,7 @@ def main():
         gds = globals().get("gds") or "build/gds/bgr_cell.gds"
         with open(globals().get("design") or "designs/bgr.toml", "rb") as handle:
             array = tomllib.load(handle)["array"]
-        report = inspect(gds, array["k"], array["ratio"])
+        report = inspect(gds, array["k"], array["ratio"], globals().get("cell"))
     except Exception as error:
         print("array check: error, %s" % error)
         sys.exit(2)

@@ -361,7 +361,16 @@ def build_cell(layout, design):
     for net, xs in terminal_x.items():
         trunks.track(net, terminal_y[net], xs)
     trunks.finish()
-    return top
+    return top, ends(trunks, ring, terminal_y)
+
+
+# ENDS FOR THE LEVEL ABOVE
+def ends(trunks, ring, terminal_y):
+    # net: (x, y, metal) of a point that the level above may join
+    found = {net: (trunks.x[net], max(trunks.spans[net]) + TRUNK_WIDTH / 2, 4) for net in ("c1", "c2", "fb")}
+    found["r1b"] = (min(trunks.x.values()) - TRUNK_WIDTH / 2, terminal_y["r1b"], 3)
+    found["vss"] = (ring.right - 3 * GUARD_WIDTH, ring.top, 1)
+    return found
 
 
 def write(layout, path):

@@ -3,6 +3,7 @@ import random
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -16,26 +17,38 @@ import array_check  # noqa: E402
 
 # The first cut of the design point, so that the cases do not follow the committed one
 FIRST_CUT = CASES / "design_first_cut.toml"
+ONE_TO_ONE = CASES / "array_ratio_1.toml"
 K = 36
 RATIO = 8
 
 
 # KLAYOUT RUNS
 def klayout(*arguments, cwd=ROOT):
-    environment = dict(os.environ)
-    environment.setdefault("KLAYOUT_PATH", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
-    return subprocess.run(["klayout", "-zz", "-r", *arguments], cwd=cwd, env=environment,
-                          capture_output=True, text=True, timeout=120)
+    # The kit's PCell library preprocesses into a fixed file name in the
+    # temporary folder, so each run gets a folder of its own
+    with tempfile.TemporaryDirectory() as temporary:
+        environment = dict(os.environ, TMPDIR=temporary)
+        environment.setdefault("KLAYOUT_PATH", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+        return subprocess.run(["klayout", "-zz", "-r", *arguments], cwd=cwd, env=environment,
+                              capture_output=True, text=True, timeout=120)
 
 
-def build(tree, gds):
-    run = klayout("layout/bgr_cell.py", "-rd", f"design={FIRST_CUT}", "-rd", f"out={gds}", cwd=tree)
+def build(tree, gds, design=FIRST_CUT):
+    run = klayout("layout/bgr_cell.py", "-rd", f"design={design}", "-rd", f"out={gds}", cwd=tree)
     assert run.returncode == 0 and gds.is_file(), run.stdout + run.stderr
     return gds
 
 
-def run_check(gds, design=FIRST_CUT):
-    return klayout("layout/array_check.py", "-rd", f"gds={gds}", "-rd", f"design={design}")
+def planted(tmp_path, case, design=FIRST_CUT):
+    for folder in ("layout", "designs"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / f"{case}.patch")], cwd=tmp_path, check=True)
+    return build(tmp_path, tmp_path / "bgr_cell.gds", design)
+
+
+def run_check(gds, design=FIRST_CUT, cell=None):
+    options = ["-rd", f"cell={cell}"] if cell else []
+    return klayout("layout/array_check.py", "-rd", f"gds={gds}", "-rd", f"design={design}", *options)
 
 
 @pytest.fixture(scope="module")
@@ -56,12 +69,51 @@ def test_built_layout_passes(built):
     ("dummy_missing", "missing window at column 0 row 10"),
     ("guard_ring_opened", "guard ring Metal1 on vss is not closed around the windows"),
     ("emitters_swapped", "ec holds 288 windows, expected 36 (Q1)"),
+    ("array_windows_merged", "window at column 1 row 1 is 0.080 x 0.900 um, most windows are 0.070 x 0.900 um"),
 ])
 def test_planted_bug_fails(tmp_path, case, expected):
-    for folder in ("layout", "designs"):
-        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / f"{case}.patch")], cwd=tmp_path, check=True)
-    assert expected in array_check.check(build(tmp_path, tmp_path / "bgr_cell.gds"), K, RATIO)
+    assert expected in array_check.check(planted(tmp_path, case), K, RATIO)
+
+
+# Q1 and Q2 hold one count at 1:1, so only their emitter nets tell them apart
+def test_one_to_one_layout_against_eight_fails(tmp_path):
+    gds = build(ROOT, tmp_path / "bgr_cell.gds", ONE_TO_ONE)
+    assert array_check.check(gds, K, 1) == []
+    assert "e2 holds 36 windows, expected 288 (Q2)" in array_check.check(gds, K, RATIO)
+
+
+def test_one_to_one_emitters_swapped_fails(tmp_path):
+    violations = array_check.check(planted(tmp_path, "emitters_swapped", ONE_TO_ONE), K, 1)
+    assert violations == ["Q1 does not occupy exactly the centre unit (1, 1), its windows are in unit "
+                          "(0, 0) and (0, 1) and (0, 2) and (1, 0) and (1, 2) and (2, 0) and (2, 1) and (2, 2)"]
+
+
+# CELL INSIDE A LARGER LAYOUT
+def wrap(built, path):
+    layout = db.Layout()
+    layout.read(str(built))
+    core = layout.create_cell("bgr_core")
+    core.insert(db.CellInstArray(layout.cell("bgr_cell").cell_index(), db.Trans(40000, 25000)))
+    layout.create_cell("bgr").insert(db.CellInstArray(core.cell_index(), db.Trans(-3000, 7000)))
+    layout.write(str(path))
+    return path
+
+
+def test_cell_by_name_passes(tmp_path, built):
+    gds = wrap(built, tmp_path / "bgr.gds")
+    assert array_check.check(gds, K, RATIO, cell="bgr_cell") == []
+    run = run_check(gds, cell="bgr_cell")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.strip().splitlines()[-1].startswith("array check: pass, 400 windows on a 20 x 20 grid")
+
+
+def test_missing_cell_name_fails(tmp_path, built):
+    gds = wrap(built, tmp_path / "bgr.gds")
+    with pytest.raises(array_check.ArrayCheckError, match="has no cell named bgr_cel$"):
+        array_check.check(gds, K, RATIO, cell="bgr_cel")
+    run = run_check(gds, cell="bgr_cel")
+    assert run.returncode == 2
+    assert run.stdout.strip() == f"array check: error, {gds} has no cell named bgr_cel"
 
 
 # SYNTHETIC ARRAYS

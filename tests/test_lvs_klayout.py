@@ -32,11 +32,11 @@ def test_opened_r1_fails(tree):
     subprocess.run(["patch", "-p1", "-s", "-i", str(tree / "tests" / "faults" / "r1_open.patch")], cwd=tree, check=True)
     run = make(tree)
     assert run.returncode != 0
-    log = (tree / "build" / "lvs_klayout" / "run" / "bgr_cell.log").read_text()
+    log = (tree / "build" / "lvs_klayout" / "bgr_cell" / "bgr_cell.log").read_text()
     assert "Netlists don't match" in log
 
 
 def test_runner_that_writes_nothing_fails(tree):
     run = make(tree, PYTHON_EXE="true")
     assert run.returncode != 0
-    assert "test -s build/lvs_klayout/run/bgr_cell.lvsdb" in run.stdout + run.stderr
+    assert "kit LVS: bgr_cell wrote no database" in run.stdout + run.stderr

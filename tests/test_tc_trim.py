@@ -73,7 +73,7 @@ def test_chosen_code_lies_within_half_a_step(committed, point):
 
 
 def test_default_box_tc_matches_the_tc_bench(committed, tmp_path):
-    # bgr holds the default code, and the tc bench sweeps it in 5 C steps
+    # bgr holds the default code, and the tc bench sweeps it in 11 C steps
     tc = spice.run(ROOT / "benches" / "tc.spice", tmp_path, ["tc_ppm", "vout_27"], corner="tt")
     assert committed["vout_default"] == pytest.approx(tc["vout_27"], abs=0.2e-3)
     assert committed["tc_default_ppm"] == pytest.approx(tc["tc_ppm"], abs=0.5)

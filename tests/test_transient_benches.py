@@ -212,5 +212,7 @@ def test_noise_figures_are_sane(tmp_path):
 def test_negative_noise_power_fails(tmp_path):
     # A negative resistor has negative thermal noise, as the kit can give a fully-on switch
     deck = copy(tmp_path, "noise", "Xbgr vdd 0 vout bgr\n", "Rtop vdd vout 2k\nRnegative vout 0 -1k\n")
+    # the guesses at bgr's inner nodes go with it
+    deck.write_text("\n".join(line for line in deck.read_text().splitlines() if "xbgr." not in line) + "\n")
     with pytest.raises(spice.SpiceError, match="output noise power density falls to -"):
         spice.run(deck, tmp_path / "run", ["noise_uv"], corner="tt")
