@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -28,7 +29,8 @@ def variant(tmp_path, edits):
 
 
 def run(tree, *command):
-    environment = dict(os.environ)
+    # the kit's PCell library preprocesses into a fixed file name in the temporary folder
+    environment = dict(os.environ, TMPDIR=tempfile.mkdtemp())
     environment.setdefault("KLAYOUT_PATH", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
     return subprocess.run(command, cwd=tree, env=environment, capture_output=True, text=True)
 
@@ -36,6 +38,16 @@ def run(tree, *command):
 def generate(tree):
     return run(tree, "klayout", "-zz", "-r", "layout/bgr_cell.py",
                "-rd", "design=designs/bgr.toml", "-rd", "out=build/gds/bgr_cell.gds")
+
+
+def generate_all(tree):
+    # bgr_core and bgr too, since signoff's LVS judges every cell with a layout
+    for cell, option in (("bgr_core", "netlist=cells/bgr_core.spice"), ("bgr", "cells=cells")):
+        built = run(tree, "klayout", "-zz", "-r", f"layout/{cell}.py", "-rd", "design=designs/bgr.toml",
+                    "-rd", option, "-rd", f"out=build/gds/{cell}.gds")
+        if built.returncode:
+            return built
+    return generate(tree)
 
 
 # BUILDS THAT PASS
@@ -54,7 +66,7 @@ VARIANTS = {
 def test_variant_passes_array_check_and_lvs(tmp_path, name):
     tree = variant(tmp_path, VARIANTS[name])
     assert cli.main(["netlist", "--design", str(tree / "designs" / "bgr.toml"), "--out", str(tree / "cells")]) == 0
-    built = generate(tree)
+    built = generate_all(tree)
     assert built.returncode == 0, built.stdout + built.stderr
 
     checked = run(tree, "klayout", "-zz", "-r", "layout/array_check.py",
