@@ -165,6 +165,42 @@ The supplies, the output and every wire in series with R1 are wide. Metal3 has a
 
 MP stands first in its row and the pull-down's output first in its own, so that their currents leave the supply tracks before the mirror and its copies tap them.
 
+### After extraction
+
+signoff extracts bgr_core and bgr with wire resistance (parasitics = "rc"), and every row is judged on those netlists. The figures below are from a `signoff run` of commit dc29d43 on this machine's cores, whose netlists and decks are those of 57e456b.
+
+| Cell | Area | drc, lvs, pex |
+|---|---|---|
+| bgr_cell | 26,710 um2 | pass |
+| bgr_core | 142,770 um2 | pass |
+| bgr | 145,470 um2 | pass |
+
+bgr misses the stretch limit of 30,000 um2 by a factor of 4.8. bgr_cell is the largest part. The channels and trunks between the rows and the space beside the capacitors take most of the rest, since each row is as tall as its tallest block.
+
+The first layout drew every net as a 0.3 um track, with MP at the far end of its row. A `signoff run` of it, outside CI and not committed, gave a box TC of 7851 ppm/C at tt, because the temperature sweep settled on a new vout at every other point, while separate operating points at 75 and 80 C both gave 1.802 V. With the wires of vdd and vss kept and all other wires shorted, no operating point was found at -40 C. With the wires of vss and of one other group kept, the trim's, r1b's or vdd's, vout at 27 C rose by 5.0, 2.3 and 4.9 mV against all of those shorted. The wide tracks and the order of the rows above came from those runs.
+
+The extracted substrate holds resistors from ties to ties up to 1e15 Ohm, and ngspice then fails to find some operating points at all. signoff/bgr.toml gives every node 1e14 Ohm to ground for that reason. Shunts of 1e12 and 1e13 Ohm and a gmin of 1e-15 each left other conditions without one. Even so, nine runs of the run above found no operating point, and each row that they leave open stands in signoff/pending with the condition and the figure of the rest. benches/noise.spice guesses the main nodes with .nodeset, since its sparse solver spent more than 8 minutes on the operating point at tt without them.
+
+| Row | Limit | After extraction |
+|---|---|---|
+| vout | 1.755 to 1.845 V | met at all six corners |
+| vout_mc | 1.755 to 1.845 V | 1.782 to 1.811 V, sample 16 has no operating point |
+| tc | 40 ppm/C | at most 39.6 ppm/C at hbt_wcs_res_bcs, tt has no operating point |
+| tc_mc | 40 ppm/C | at most 35.2 ppm/C at sample 9 |
+| line | 3 mV | at most 2.24 mV, ss_hot has no operating point at 2.7 V |
+| idd | 80 uA | at most 68.4 uA, hbt_wcs_res_bcs has no operating point at 3.6 V |
+| vce | 1.5 V | at most 1.27 V, hbt_wcs_res_bcs has none at 3.6 V at 27 and 125 C |
+| pm | 50 deg | 43.8 deg at ss_cold, 0 pF and 200 uA, 8 of 51 miss, hbt_wcs_res_bcs at 20 uA has no operating point |
+| settle_on | 1000 ns | 1487 ns at ss_hot and 0 pF, 17 of 18 miss |
+| settle_off | 1000 ns | 1879 ns at ss_cold and 100 pF, 11 of 18 miss |
+| startup | 50 us | at most 9.4 us |
+| startup_preset | 50 us | at most 16.0 us |
+| tc_trim_mc, the project's | 40 ppm/C | at most 23.2 ppm/C at hbt_bcs_res_wcs sample 18 |
+
+The stretch rows read as follows. psrr misses with 2.9 to 9.7 dB at 1 MHz. noise reads 33.7 to 53.2 uV. tc_3sigma misses with 41.3 ppm/C, and vout_3sigma is not measured, since sample 16 has no operating point. tc_default_mc misses at 24 of 60 samples, up to 66.0 ppm/C.
+
+The inner loop loses about 10 degrees at 0 pF and 200 uA against the schematic. Strapping the gate bar of MP and widening ng and ngp, which bgr joins at the pins, raised it by 0.4 degrees only, so the cause is not yet traced.
+
 ## Loop and compensation
 
 The loop has two paths from ng back to itself. The outer one runs through MP, the divider and the cell, and crosses near F0 = gm E / (2 pi Cc vout) of section V. The inner one runs from vout through Cc and its common-gate buffer into ng, and never passes tap or fb.
@@ -334,7 +370,24 @@ The kit's KLayout LVS deck removes devices whose terminals all sit on one net, o
 
 `.ci/run` installs what it uses, runs `make test`, runs the fit, the sizing and the relation checks, rebuilds the netlists and layouts from source, runs the array check, the netlist check and the kit's KLayout LVS, prints signoff/pending, runs `signoff run signoff/bgr.toml` whole and prints the cell report. It fails when any step fails.
 
-We timed one whole `.ci/run` on a clean clone of commit 3057431 under `taskset -c 0,1`, with an empty HOME and no pip cache. It took 1687 s of wall time and ended SIGNOFF OPEN with only the spec group open, every failed item on signoff/pending. pytest reported 524 tests passed in 357 s. signoff reported 10 s for drc, 6 s each for lvs and pex, 1192 s for the spec group and 9 s for the two faults. The figures in the sections above are that run's, and its spec table is the same as that of a run of `make signoff` on eight cores, which took 365 s.
+With the layouts, the spec group simulates the extracted netlists, and it no longer fits the 50 minutes of the plan. A whole `signoff run` of dc29d43 on this machine's cores spent the core-seconds below in the spec group, about 16,400 in all, which is more than two hours on two cores. The noise run at hbt_bcs_res_wcs alone took 1432 s. Each extracted run takes 3 to 6 times a schematic one, the noise bench uses the sparse solver, and the operating points at hbt_wcs_res_bcs spend minutes in gmin stepping.
+
+| Bench | Runs | Core-seconds | Longest run |
+|---|---|---|---|
+| tc_trim | 60 | 4858 | 146 s |
+| loop | 54 | 3699 | 582 s |
+| noise | 6 | 3978 | 1432 s |
+| startup | 12 | 1768 | 310 s |
+| tc | 36 | 790 | 48 s |
+| op | 84 | 602 | 19 s |
+| step | 18 | 371 | 27 s |
+| line | 6 | 164 | 61 s |
+| cell | 6 | 126 | 24 s |
+| psrr | 6 | 76 | 20 s |
+
+The tc bench now sweeps in 11 C steps and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
+
+The last CI time measured in full is that of commit 3057431, before the layouts, which took 1687 s under `taskset -c 0,1` with an empty HOME and no pip cache, with 1192 s in the spec group. The schematic figures in the sections above are that run's.
 
 One run of each bench on one core took the times below. The DC benches were timed on commit 790e42b (`taskset -c 2`) and the others on commit 3057431 (`taskset -c 7`). The spec group of the CI run ran op 84 times, tc 36 times, line, psrr, noise and the cell bench 6 times each, loop 54 times, step 18 times, startup 12 times and tc_trim 60 times.
 
