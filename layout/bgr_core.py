@@ -115,6 +115,16 @@ def dummy(model, w, l, rail, name):
     return (name, model, w, l, 1, rail, rail, rail)
 
 
+def centroid_pair(layout, group, first, second, tap_kind, rail):
+    # halves in the order first, second, second, first between two dummies, with a tap between each two
+    a1, b1 = halves(first)
+    a2, b2 = halves(second)
+    model, w, l = first.model, a1[2], a1[3]
+    units = [dummy(model, w, l, rail, group + "_dummy_left"), a1, a2, b2, b1, dummy(model, w, l, rail, group + "_dummy_right")]
+    return mos_group(layout, group, units,
+                     taps=lambda index: tap(layout, "%s_tap%d" % (group, index), tap_kind, TAP_HEIGHT, rail))
+
+
 def single(layout, device):
     return mos(layout, *transistor(device))
 
@@ -195,14 +205,7 @@ def divider(layout, parts):
 
 
 def nmos_row(layout, parts):
-    cascode1, cascode2 = parts.take("MC1"), parts.take("MC2")
-    a1, b1 = halves(cascode1)
-    a2, b2 = halves(cascode2)
-    model, w, l = cascode1.model, a1[2], a1[3]
-    cascodes = mos_group(layout, "cascodes", [
-        dummy(model, w, l, "vss", "cascode_dummy_left"), a1, a2, b2, b1,
-        dummy(model, w, l, "vss", "cascode_dummy_right")],
-        taps=lambda index: tap(layout, "cascode_tap%d" % index, "ptap", TAP_HEIGHT, "vss"))
+    cascodes = centroid_pair(layout, "cascodes", parts.take("MC1"), parts.take("MC2"), "ptap", "vss")
     # the pull-down's output first, so that its current leaves the vss track
     # before the mirrors tap it
     outputs = sorted((name for name in parts.devices if name.startswith("MPO_")), key=lambda n: int(n[4:]))
@@ -218,14 +221,7 @@ def nmos_row(layout, parts):
 
 
 def pmos_row(layout, parts):
-    mirror1, mirror2 = parts.take("MM1"), parts.take("MM2")
-    a1, b1 = halves(mirror1)
-    a2, b2 = halves(mirror2)
-    model, w, l = mirror1.model, a1[2], a1[3]
-    mirror = mos_group(layout, "mirror", [
-        dummy(model, w, l, "vdd", "mirror_dummy_left"), a1, a2, b2, b1,
-        dummy(model, w, l, "vdd", "mirror_dummy_right")],
-        taps=lambda index: tap(layout, "mirror_tap%d" % index, "ntap", TAP_HEIGHT, "vdd"))
+    mirror = centroid_pair(layout, "mirror", parts.take("MM1"), parts.take("MM2"), "ntap", "vdd")
     names = ["MBR", "MAF", "MSC", "MA", "MS"]
     names += sorted(name for name in parts.devices if name.startswith("MBP_"))
     others = [single(layout, parts.take(name)) for name in names]

@@ -14,6 +14,9 @@ TRUNK = 0.6
 TRUNK_GAP = 0.8
 TRUNK_CLEAR = 3.0
 VIA_PITCH = 0.41
+BLOCK_GAP = 2.0
+WELL_MARGIN = 1.0
+PIN_DEPTH = 2.0
 
 
 class Wiring:
@@ -27,9 +30,6 @@ class Wiring:
 
 
 SIGNAL = Wiring(TRACK, TRUNK, STUB, 1)
-BLOCK_GAP = 2.0
-WELL_MARGIN = 1.0
-PIN_DEPTH = 2.0
 
 
 class Row:
@@ -56,14 +56,11 @@ class Row:
 
 class Floor:
     def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
         self.draw = Drawing(layout, cell)
         self.rows = []
         self.trunk_x = {}
         self.trunk_width = {}
         self.pin_y = None
-        self.bottom = None
 
     def add(self, row):
         self.rows.append(row)
@@ -97,7 +94,6 @@ class Floor:
             if index < len(self.rows):
                 row_y.append(y)
                 y += self.rows[index].height
-        self.top = y
 
         # BLOCKS AND WELLS
         for row, y0 in zip(self.rows, row_y):
@@ -161,7 +157,6 @@ class Floor:
                 half = kind(net).track / 2
                 reach_x = max(kind(net).stub, kind(net).trunk) / 2
                 draw.box(METAL3, left - reach_x, y - half, max(xs) + reach_x, y + half)
-        self.bottom = self.pin_y - max(kind(net).trunk for net in ports) / 2
 
     def bar(self, x, y, level, to, count):
         via_bar(self.draw, x, y, level, to, count)
