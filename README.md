@@ -179,7 +179,7 @@ bgr misses the stretch limit of 30,000 um2 by a factor of 4.8. bgr_cell is the l
 
 The first layout drew every net as a 0.3 um track, with MP at the far end of its row. A `signoff run` of it, outside CI and not committed, gave a box TC of 7851 ppm/C at tt, because the temperature sweep settled on a new vout at every other point, while separate operating points at 75 and 80 C both gave 1.802 V. With the wires of vdd and vss kept and all other wires shorted, no operating point was found at -40 C. With the wires of vss and of one other group kept, the trim's, r1b's or vdd's, vout at 27 C rose by 5.0, 2.3 and 4.9 mV against all of those shorted. The wide tracks and the order of the rows above came from those runs.
 
-The extracted substrate holds resistors from ties to ties up to 1e15 Ohm, and ngspice then fails to find some operating points at all. signoff/bgr.toml gives every node 1e14 Ohm to ground for that reason. Shunts of 1e12 and 1e13 Ohm and a gmin of 1e-15 each left other conditions without one. Even so, nine runs of the run above found no operating point, and each row that they leave open stands in signoff/pending with the condition and the figure of the rest. benches/noise.spice guesses the main nodes with .nodeset, since its sparse solver spent more than 8 minutes on the operating point at tt without them.
+The extracted substrate holds resistors from ties to ties up to 1e15 Ohm, and ngspice then fails to find some operating points at all. signoff/bgr.toml gives every node 1e14 Ohm to ground for that reason. Shunts of 1e12 and 1e13 Ohm and a gmin of 1e-15 each left other conditions without one. Even so, nine simulations of the run above found no operating point, and each row that they leave open stands in signoff/pending with the condition and the figure of the rest. benches/noise.spice guesses the main nodes with .nodeset, since its sparse solver spent more than 8 minutes on the operating point at tt without them.
 
 | Row | Limit | After extraction |
 |---|---|---|
@@ -199,7 +199,18 @@ The extracted substrate holds resistors from ties to ties up to 1e15 Ohm, and ng
 
 The stretch rows read as follows. psrr misses with 2.9 to 9.7 dB at 1 MHz. noise reads 33.7 to 53.2 uV. tc_3sigma misses with 41.3 ppm/C, and vout_3sigma is not measured, since sample 16 has no operating point. tc_default_mc misses at 24 of 60 samples, up to 66.0 ppm/C.
 
-The inner loop loses about 10 degrees at 0 pF and 200 uA against the schematic. Strapping the gate bar of MP and widening ng and ngp, which bgr joins at the pins, raised it by 0.4 degrees only, so the cause is not yet traced.
+The inner loop loses about 10 degrees at 0 pF and 200 uA against the schematic. Strapping the gate bar of MP and widening ng and ngp, which bgr joins at the pins, raised it by 0.4 degrees only. Runs of the extracted bgr_core at ss_cold with 0 pF and 200 uA, outside CI, point at the wiring capacitance rather than its resistance.
+
+| Extracted netlist of bgr_core | Inner margin | Inner crossover |
+|---|---|---|
+| as extracted | 43.8 deg | 50.9 MHz |
+| every wire resistance shorted | 43.3 deg | 53.3 MHz |
+| every wiring capacitance removed | 50.3 deg | 76.2 MHz |
+| the 157 fF of wiring on vout removed | 47.0 deg | 59.8 MHz |
+| the 155 fF of wiring on the buffer's source, Cc's lower plate, removed | 46.7 deg | 58.0 MHz |
+| the 198 fF of wiring on ng removed | 39.9 deg | 53.6 MHz |
+
+Cc sits in the cell's row and the buffer device two rows up, so the buffer's source runs through two channels and a trunk. Bringing the two together, and a shorter vout, are the next levers.
 
 ## Loop and compensation
 
