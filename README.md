@@ -210,7 +210,7 @@ The inner loop loses about 10 degrees at 0 pF and 200 uA against the schematic. 
 | the 155 fF of wiring on the buffer's source, Cc's lower plate, removed | 46.7 deg | 58.0 MHz |
 | the 198 fF of wiring on ng removed | 39.9 deg | 53.6 MHz |
 
-Cc sits in the cell's row and the buffer device two rows up, so the buffer's source runs through two channels and a trunk. Bringing the two together, and a shorter vout, are the next levers.
+Cc sits in the cell's row and the buffer device two rows up, so the buffer's source runs through two channels and a trunk. A layout with Cc beside the buffer device, outside CI, cut that node's wiring to 110 fF and left the margin at 43.7 deg, so it was not kept. The capacitance of vout and of the devices themselves is the next place to look.
 
 ## Loop and compensation
 
