@@ -129,7 +129,7 @@ Each cell has its own KLayout script, which reads the design point and, for bgr_
 | File | What it draws |
 |---|---|
 | layout/draw.py | layers, boxes, via stacks and the kit's PCells |
-| layout/blocks.py | an hv MOS with its source bus below, drain bus above and gate contact, a group of MOS with taps between them, a tap, a chain of rppd or rhigh segments with its straps, and a cap_cmim with its plate leads |
+| layout/blocks.py | an hv MOS with its source bus below, drain bus above and its gate bar contacted above each inner source strip and strapped on Metal2, a group of MOS with taps between them, a tap, a chain of rppd or rhigh segments with its straps, and a cap_cmim with its plate leads |
 | layout/route.py | rows of blocks with a channel between each two, one Metal3 track for each net in a channel, Metal2 stubs up and Metal4 stubs down to it, Metal4 trunks to the left for nets in more than one channel, and the pins |
 | layout/bgr_cell.py | the npn13G2 array, its dummies and guard ring, and R1, R2 and R3, as named steps |
 | layout/bgr_core.py | bgr_core from cells/bgr_core.spice, as named steps |
@@ -154,13 +154,13 @@ bgr_core takes each device from the netlist by name. A device that no step place
 
 ### Wiring
 
-The supplies, the output and every wire in series with R1 are wide. Metal3 has about 0.1 Ohm a square, so 250 um of a 0.3 um track is 80 Ohm.
+The supplies, the output, every wire in series with R1 and the path from ng to MP's gate, which bgr closes at the pins, are wide. Metal3 has about 0.1 Ohm a square, so 250 um of a 0.3 um track is 80 Ohm.
 
 | Nets | Track | Trunk | Vias at each end of a stub |
 |---|---|---|---|
 | vdd, vss | 2.0 um | 3.0 um | 3 |
 | r1b, trim_node0 to trim_node3 | 1.5 um | 2.0 um | 3 |
-| vout | 1.0 um | 1.5 um | 3 |
+| vout, ng, ngp | 1.0 um | 1.5 um | 3 |
 | every other net | 0.3 um | 0.6 um | 1 |
 
 MP stands first in its row and the pull-down's output first in its own, so that their currents leave the supply tracks before the mirror and its copies tap them.
