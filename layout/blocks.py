@@ -107,7 +107,7 @@ def mos(layout, name, model, w, l, ng, drain, gate, source):
     draw.box(GATPOLY, STRIP_CENTRE + 0.19, finger + POLY_ENDCAP, gate_x + 0.25, finger + POLY_ENDCAP + GATE_BAR)
     # The bar is also contacted above each inner source strip, where no drain
     # lead crosses it, and strapped on Metal2. Contacted at one end only, the
-    # bar of MP put some 600 Ohm before its 1 pF of gate.
+    # bar of MP would be some 80 squares of poly long.
     contacts = sources[1:-1] if ng % 2 == 0 else sources[1:]
     for x in contacts + [gate_x]:
         draw.square(CONT, x, gate_y, CONT_SIZE)
