@@ -1,13 +1,7 @@
 from dataclasses import dataclass, field
 
-from draw import (ACTIV, CONT, CONT_PITCH, CONT_SIZE, GATPOLY, METAL1, METAL2, PAD, PSD, VIA, VIA1, Drawing, kit_cell,
-                  points_along)
-
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOP_VIA1 = (125, 0)
-TOP_METAL1 = (126, 0)
+from draw import (ACTIV, CONT, CONT_PITCH, CONT_SIZE, GATPOLY, METAL1, METAL2, METAL4, METAL5, PAD, PSD, TOP_METAL1,
+                  TOP_VIA1, VIA, VIA1, VIA4, Drawing, kit_cell, points_along)
 
 # MOS STRAPS
 # The kit's hv PCells put a 0.16 um Metal1 strip on each source and drain, at
