@@ -46,20 +46,40 @@ R5 fb 0 208.334k
 .control
 set numdgt = 12
 let r4 = 151.042k
+let guard_failures = 0
 
 * OPERATING POINT AT 27 C
 let e_27 = 0
 let base_27_ua = 0
 let vout = 0
 option temp = 27
+setplot const
+let guard_count = 0
 op
+let guard_count = length(v(fb))
+let guard_points = 1
+let guard_bend = 0
+let guard_end = 0
+set guard_name = ideal_loop_27
+.include guard.inc
 let e_27 = v(fb)
 let base_27_ua = 1e6 * (i(Vbase) - v(fb) / 208.334k)
 let vout = v(fb) + r4 * i(Vbase)
 
 * TEMPERATURE SWEEP
+setplot const
+let guard_count = 0
 dc temp -40 125 5
+let guard_count = length(v(fb))
 let vout_all = v(fb) + r4 * i(Vbase)
+let guard_wave = vout_all
+let guard_points = 34
+* vout bends by at most 0.68 mV between neighbours, at the hot end. The bound
+* is about four times that.
+let guard_bend = 3e-3
+let guard_end = 0
+set guard_name = ideal_loop_sweep
+.include guard.inc
 let e_cold = v(fb)[0]
 let e_hot = v(fb)[length(v(fb)) - 1]
 let vout_max = vecmax(vout_all)
@@ -77,14 +97,16 @@ if imbalance_pct > 0.1
 end
 
 * FIGURES
-print vout
-print vout_max
-print vout_min
-print tc_ppm
-print e_27
-print e_cold
-print e_hot
-print base_27_ua
+if guard_failures eq 0
+  print vout
+  print vout_max
+  print vout_min
+  print tc_ppm
+  print e_27
+  print e_cold
+  print e_hot
+  print base_27_ua
+end
 .endc
 
 .end

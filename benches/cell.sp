@@ -51,14 +51,28 @@ let fb_all = temps * 0
 let b2_all = temps * 0
 let e2_all = temps * 0
 let ec_all = temps * 0
+let guard_failures = 0
+* Each sweep's split bends by at most 4.4 uV between neighbours at the six
+* corners, on the schematic and after extraction. A point off by 50 uV bends it
+* by 0.1 mV.
+let cell_bend = 0.1e-3
 let index = 0
 
 * TEMPERATURE LOOP
 while index < length(temps)
   let t = temps[index]
   option temp = $&t
+  setplot const
+  let guard_count = 0
   dc Vfb 0.90 1.20 2m
+  let guard_count = length(v(fb))
   let split = v(c1) - v(c2)
+  let guard_wave = split
+  let guard_points = 151
+  let guard_bend = cell_bend
+  let guard_end = 0
+  set guard_name = cell_at_$&t
+  .include guard.inc
   let dvbe = v(fb) - v(xcell.ec) - v(xcell.b2) + v(xcell.e2)
   let current = 0.5 * (i(Vsense1) + i(Vsense2))
   meas dc e_found find v(fb) when split=0
@@ -92,19 +106,21 @@ let fb_27 = e_all[12]
 let b2_27 = b2_all[12]
 let e2_27 = e2_all[12]
 let ec_27 = ec_all[12]
-print cell_e
-print cell_tc_ppm
-print cell_dvbe_mv
-print cell_i_ua
-print e_cold
-print e_27
-print e_hot
-print e_max
-print e_min
-print fb_27
-print b2_27
-print e2_27
-print ec_27
+if guard_failures eq 0
+  print cell_e
+  print cell_tc_ppm
+  print cell_dvbe_mv
+  print cell_i_ua
+  print e_cold
+  print e_27
+  print e_hot
+  print e_max
+  print e_min
+  print fb_27
+  print b2_27
+  print e2_27
+  print ec_27
+end
 .endc
 
 .end

@@ -28,14 +28,28 @@ let base_all = temps * 0
 let b2_all = temps * 0
 let gm_all = temps * 0
 let r1_all = temps * 0
+let guard_failures = 0
+* The imbalance bends by at most 0.21 nA between neighbours with R1 scaled from
+* 0.9 to 1.1 and with R3 shorted. A point off by 1 nA, 0.1 mV of E at the cell's
+* 10 uS, bends it by 2 nA.
+let check_bend = 2e-9
 let index = 0
 
 * TEMPERATURE LOOP
 while index < 3
   let t = temps[index]
   option temp = $&t
+  setplot const
+  let guard_count = 0
   dc Vfb 0.80 1.40 2m
+  let guard_count = length(v(fb))
   let imbalance = i(Vsense2) - i(Vsense1)
+  let guard_wave = imbalance
+  let guard_points = 301
+  let guard_bend = check_bend
+  let guard_end = 0
+  set guard_name = check_at_$&t
+  .include guard.inc
   let slope = deriv(imbalance)
   let dvbe = v(fb) - v(xcell.ec) - v(xcell.b2) + v(xcell.e2)
   let r1_ohm = v(xcell.ec) / (i(Vsense1) + i(Vsense2) - i(Vfb))
@@ -68,15 +82,17 @@ let fb_b2_27 = e_all[1] - b2_all[1]
 let gm_27 = -gm_all[1]
 let r1_27 = r1_all[1]
 let r1_tcr = (r1_all[2] - r1_all[0]) / (10 * r1_all[1])
-print e_27
-print slope_27
-print dvbe_27
-print collector_27
-print base_27
-print fb_b2_27
-print gm_27
-print r1_27
-print r1_tcr
+if guard_failures eq 0
+  print e_27
+  print slope_27
+  print dvbe_27
+  print collector_27
+  print base_27
+  print fb_b2_27
+  print gm_27
+  print r1_27
+  print r1_tcr
+end
 .endc
 
 .end

@@ -50,7 +50,27 @@ Vrs startup_segment 0 {segment_v}
 
 .control
 set numdgt = 12
+let guard_failures = 0
+* The figures of the operating point are set first while the constant plot is
+* current, so that they print after the sweep
+let vsg_mirror = 0
+let gm_id_mirror = 0
+let vgs_cascode = 0
+let gm_id_cascode = 0
+let r_switch = 0
+let r_bias_segment = 0
+let r_startup_segment = 0
+
+* OPERATING POINT
+setplot const
+let guard_count = 0
 op
+let guard_count = length(v(mirror))
+let guard_points = 1
+let guard_bend = 0
+let guard_end = 0
+set guard_name = devices_op
+.include guard.inc
 let vsg_mirror = v(vdd) - v(mirror)
 let gm_id_mirror = ln(i(Vmmh) / i(Vmml)) / (v(mirror_low) - v(mirror_high))
 let vgs_cascode = v(cascode) - v(cascode_source)
@@ -58,16 +78,34 @@ let gm_id_cascode = ln(i(Vmch) / i(Vmcl)) / (v(cascode_high) - v(cascode_low))
 let r_switch = v(switch) / i(Vmt)
 let r_bias_segment = v(bias_segment) / -i(Vrb)
 let r_startup_segment = v(startup_segment) / -i(Vrs)
-print vsg_mirror
-print gm_id_mirror
-print vgs_cascode
-print gm_id_cascode
-print r_switch
-print r_bias_segment
-print r_startup_segment
+
+* PASS DEVICE SWEEP
+setplot const
+let guard_count = 0
 dc Vpg 0 3 1m
+let guard_count = length(v(pass_gate))
+let guard_wave = i(Vpd)
+let guard_points = 3001
+* The pass device's current bends by at most 9 nA between neighbours at the six
+* corners, where a point off by 50 nA bends it by 0.1 uA.
+let guard_bend = 0.1e-6
+let guard_end = 0
+set guard_name = devices_pass
+.include guard.inc
 let pass_error = i(Vpd) - v(pass_target)
-meas dc vsg_pass when pass_error = 0 cross = 1
+
+* FIGURES
+* meas prints vsg_pass itself
+if guard_failures eq 0
+  print vsg_mirror
+  print gm_id_mirror
+  print vgs_cascode
+  print gm_id_cascode
+  print r_switch
+  print r_bias_segment
+  print r_startup_segment
+  meas dc vsg_pass when pass_error = 0 cross = 1
+end
 .endc
 
 .end

@@ -32,17 +32,54 @@ Iinner 0 ngp dc 0 ac 0
 
 .control
 set numdgt = 12
+let guard_failures = 0
+* Each run holds 20 points a decade from 100 Hz to 1 GHz
+let loop_points = 141
+* OUTER PROBE
 alter @vouter[acmag] = 1
+setplot const
+let guard_count = 0
 ac dec 20 100 1e9
+let guard_count = length(frequency)
+let guard_points = loop_points
+let guard_bend = 0
+let guard_end = 0
+set guard_name = loop_outer_voltage
+.include guard.inc
 alter @vouter[acmag] = 0
 alter @iouter[acmag] = 1
+setplot const
+let guard_count = 0
 ac dec 20 100 1e9
+let guard_count = length(frequency)
+let guard_points = loop_points
+let guard_bend = 0
+let guard_end = 0
+set guard_name = loop_outer_current
+.include guard.inc
 alter @iouter[acmag] = 0
+* INNER PROBE
 alter @vinner[acmag] = 1
+setplot const
+let guard_count = 0
 ac dec 20 100 1e9
+let guard_count = length(frequency)
+let guard_points = loop_points
+let guard_bend = 0
+let guard_end = 0
+set guard_name = loop_inner_voltage
+.include guard.inc
 alter @vinner[acmag] = 0
 alter @iinner[acmag] = 1
+setplot const
+let guard_count = 0
 ac dec 20 100 1e9
+let guard_count = length(frequency)
+let guard_points = loop_points
+let guard_bend = 0
+let guard_end = 0
+set guard_name = loop_inner_current
+.include guard.inc
 * LOOP GAINS
 let tv = -ac1.tap / ac1.fb
 let ti = -ac2.vouter#branch / (ac2.vouter#branch + 1)
@@ -89,7 +126,7 @@ let pm_outer_deg = margin_outer
 let pm_inner_deg = margin_inner
 let crossover_outer_hz = crossover_outer
 let crossover_inner_hz = crossover_inner
-if undecided eq 0
+if (undecided eq 0) & (guard_failures eq 0)
   print pm_deg
   print pm_outer_deg
   print crossover_outer_hz

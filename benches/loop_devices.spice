@@ -46,28 +46,59 @@ Vcn cn 0 dc 0 ac 1
 
 .control
 set numdgt = 12
+let guard_failures = 0
+* The figures of the operating point are set first while the constant plot is
+* current, so that they print after the AC run
+let dv_pass_0 = 0
+let dv_pass_1 = 0
+let dv_pass_2 = 0
+let dv_buffer = 0
+
+* OPERATING POINT
+setplot const
+let guard_count = 0
 op
+let guard_count = length(v(p0))
+let guard_points = 1
+let guard_bend = 0
+let guard_end = 0
+set guard_name = loop_devices_op
+.include guard.inc
 * The 1 % copies set gm = 0.02 I / dv
 let dv_pass_0 = v(p0l) - v(p0h)
 let dv_pass_1 = v(p1l) - v(p1h)
 let dv_pass_2 = v(p2l) - v(p2h)
 let dv_buffer = v(bh) - v(bl)
 let gate = v(p0)
-print dv_pass_0
-print dv_pass_1
-print dv_pass_2
-print dv_buffer
+
+* CAPACITANCES AT 1 MHZ
 alter vpg dc = $&gate
 alter vpdg dc = $&gate
+setplot const
+let guard_count = 0
 ac lin 1 1e6 1e6
+let guard_count = length(frequency)
+let guard_points = 1
+let guard_bend = 0
+let guard_end = 0
+set guard_name = loop_devices_ac
+.include guard.inc
 let c_pass_gate = abs(imag(i(vpg))) / (2 * pi * 1e6)
 let c_pass_drain = abs(imag(i(vpdd))) / (2 * pi * 1e6)
 let c_cc = abs(imag(i(vcc))) / (2 * pi * 1e6)
 let c_ng_cap = abs(imag(i(vcn))) / (2 * pi * 1e6)
-print c_pass_gate
-print c_pass_drain
-print c_cc
-print c_ng_cap
+
+* FIGURES
+if guard_failures eq 0
+  print dv_pass_0
+  print dv_pass_1
+  print dv_pass_2
+  print dv_buffer
+  print c_pass_gate
+  print c_pass_drain
+  print c_cc
+  print c_ng_cap
+end
 .endc
 
 .end

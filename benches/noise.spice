@@ -4,10 +4,11 @@ bgr output noise, 0.1 to 10 Hz
 .include ../cells/bgr_core.spice
 .include ../cells/bgr.spice
 
-* ngspice's noise analysis refuses KLU. At hbt_wcs_res_bcs the dummy npn13G2
-* leave a singular matrix and gmin stepping ran past 17 minutes, so every node
-* gets 1e15 Ohm to ground, whose noise lies far below the rest.
-.option sparse rshunt=1e15
+* ngspice's noise analysis refuses KLU. With signoff's noopiter, a shunt of
+* 1e15 Ohm on every node held the sparse solver in gmin stepping for 30 minutes
+* at ff_hot on an extracted netlist, and without it every corner solved within
+* 3 minutes.
+.option sparse
 * A first guess at the main nodes, from the typical corner, spares the default
 * solver most of its gmin stepping. On the extracted netlist a guess at vout
 * alone left the operating point past 8 minutes at tt.
@@ -23,19 +24,30 @@ Vdd vdd 0 dc {vdd} ac 1
 
 .control
 set numdgt = 12
+let guard_failures = 0
 * The kit can give a fully-on hv NMOS, such as a trim switch, negative thermal
 * noise. The spectrum is kept as power so that a negative sum shows.
 set sqrnoise
+setplot const
+let guard_count = 0
 * Five points a decade keep the extracted runs within CI time
 noise v(vout) Vdd dec 5 0.1 10
+let guard_count = length(noise1.onoise_spectrum)
+let guard_points = 11
+let guard_bend = 0
+let guard_end = 0
+set guard_name = noise
+.include guard.inc
 let noise_power_min = vecmin(noise1.onoise_spectrum)
 if noise_power_min le 0
   echo "Error: output noise power density falls to $&noise_power_min V^2/Hz"
 end
 let noise_uv = 1e6 * sqrt(noise2.onoise_total)
-print noise_uv
 let noise_1hz_nv = 1e9 * sqrt(noise1.onoise_spectrum[5])
-print noise_1hz_nv
+if guard_failures eq 0
+  print noise_uv
+  print noise_1hz_nv
+end
 .endc
 
 .end

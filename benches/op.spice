@@ -13,7 +13,16 @@ Vdd vdd 0 {vdd}
 
 .control
 set numdgt = 12
+let guard_failures = 0
+setplot const
+let guard_count = 0
 op
+let guard_count = length(v(vout))
+let guard_points = 1
+let guard_bend = 0
+let guard_end = 0
+set guard_name = op
+.include guard.inc
 let vout = v(vout)
 let idd_ua = -1e6 * i(Vdd)
 let vce_q1 = v(xbgr.xcore.c1) - v(xbgr.xcore.xcell.ec)
@@ -25,14 +34,16 @@ if vce_q2 > vce_max
   let vce_max = vce_q2
 end
 let e = v(xbgr.fb)
-print vout
-print idd_ua
-print vce_max
-print vce_q1
-print vce_q2
-print vcb_q1
-print vcb_q2
-print e
+if guard_failures eq 0
+  print vout
+  print idd_ua
+  print vce_max
+  print vce_q1
+  print vce_q2
+  print vcb_q1
+  print vcb_q2
+  print e
+end
 .endc
 
 .end

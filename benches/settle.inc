@@ -30,7 +30,8 @@ end
 * A final value outside the vout row's 1.755 to 1.845 V prints no figure, so
 * that a reference that never starts or collapses under load fails its row
 * rather than settle in a band of its own.
-if (settle_final lt 1.755) | (settle_final gt 1.845)
+let settle_inside = (settle_final ge 1.755) & (settle_final le 1.845)
+if settle_inside eq 0
   echo "$settle_figure void, final vout $&settle_final V is outside 1.755 to 1.845 V"
 else
   let $settle_figure = settle_time * settle_scale

@@ -26,24 +26,37 @@ Shold vdd_preset xpreset.ng hold 0 hold_switch
 
 .control
 set numdgt = 12
+let guard_failures = 0
 * The run goes on 60 us after the ramp, past the row's limit
 let run_end = ramp_end + 60u
+setplot const
+let guard_count = 0
 tran 100n $&run_end uic
-let settle_from = ramp_end
-let settle_to = run_end
-let settle_scale = 1e6
-* FROM ZERO
-let settle_wave = v(vout)
-set settle_figure = startup_us
-.include settle.inc
-let vout_started = settle_final
-* PRESET
-let settle_wave = v(vout_preset)
-set settle_figure = startup_preset_us
-.include settle.inc
-let vout_preset_started = settle_final
-print vout_started
-print vout_preset_started
+let guard_count = length(time)
+let guard_wave = v(vout)
+let guard_scale = time
+let guard_points = 0
+let guard_bend = 0
+let guard_end = run_end
+set guard_name = startup
+.include guard.inc
+if guard_failures eq 0
+  let settle_from = ramp_end
+  let settle_to = run_end
+  let settle_scale = 1e6
+  * FROM ZERO
+  let settle_wave = v(vout)
+  set settle_figure = startup_us
+  .include settle.inc
+  let vout_started = settle_final
+  * PRESET
+  let settle_wave = v(vout_preset)
+  set settle_figure = startup_preset_us
+  .include settle.inc
+  let vout_preset_started = settle_final
+  print vout_started
+  print vout_preset_started
+end
 .endc
 
 .end

@@ -25,18 +25,48 @@ Vbit4 bit4 0 {vdd * trim_bit4}
 
 .control
 set numdgt = 12
+let guard_failures = 0
+* Set while the constant plot is current, so that it prints after the sweep
+let vout_27 = -1
+
+* 27 C
+setplot const
+let guard_count = 0
 dc temp 27 27 1
+let guard_count = length(v(vout))
+let guard_points = 1
+let guard_bend = 0
+let guard_end = 0
+set guard_name = tc_code_27
+.include guard.inc
 let vout_27 = v(vout)
-print vout_27
+
+* TEMPERATURE SWEEP
+setplot const
+let guard_count = 0
 dc temp -40 125 5
+let guard_count = length(v(vout))
+let guard_wave = v(vout)
+let guard_points = 34
+* The curve bends by at most 0.74 mV between neighbours at tt, at the hot end
+* for codes 0, 19 and 31. The bound is about four times that.
+let guard_bend = 3e-3
+let guard_end = 0
+set guard_name = tc_code_sweep
+.include guard.inc
 let sweep = v(vout)
 let points = length(sweep)
-print points
-let index = 0
-while index < points
-  let sweep_$&index = sweep[index]
-  print sweep_$&index
-  let index = index + 1
+
+* FIGURES
+if guard_failures eq 0
+  print vout_27
+  print points
+  let index = 0
+  while index < points
+    let sweep_$&index = sweep[index]
+    print sweep_$&index
+    let index = index + 1
+  end
 end
 .endc
 

@@ -34,8 +34,8 @@ Vbit4 bit4 0 {vdd * trim_bit4}
 set numdgt = 12
 let last_code = 31
 let span = 165
-* State lives in the constant plot, which outlasts every analysis. A value of -1
-* left after an analysis means that it made no vout.
+* State lives in the constant plot, which outlasts every analysis. Each analysis
+* starts from the constant plot, so one that makes no plot leaves no vout to read.
 let ops = 0
 let code_a = default_code
 let vout_a = -1
@@ -48,15 +48,33 @@ let best = 0
 let chosen = -1
 let vout_chosen = -1
 let swept = 0
-let vout_max = -1
-let vout_min = -1
-let points = 0
+let a_max = -1
+let a_min = -1
+let b_max = -1
+let b_min = -1
+let chosen_max = -1
+let chosen_min = -1
+let default_max = -1
+let default_min = -1
 let tc_ppm = -1
 let tc_default_ppm = -1
 let trim_code = -1
 let trim_error_mv = 0
 let trim_lsb_mv = 0
-let fresh = 1
+
+* GUARDS
+* Every sweep is guarded by its count of points. A smooth bandgap curve bends by
+* about 0.1 mV between neighbours at 11 C steps, and the bend grows with the
+* square of the step, to about 0.23 mV at the 16.75 C steps of the sweeps to
+* -40 C. Their bound of 2 mV leaves a factor of about 9 over that. Above 100 C
+* vout turns up, by 2.1 to 2.7 mV between neighbours at 12.25 C steps on the
+* schematic at tt and at both crossing corners, so the sweeps to 125 C take the
+* 5 mV of the tc bench's hot sweep.
+let guard_failures = 0
+let guard_count = 0
+let guard_points = 0
+let guard_bend = 0
+let guard_end = 0
 
 * INPUTS
 if lsb <= 0
@@ -73,14 +91,32 @@ if most < 2
 end
 
 * DEFAULT CODE
-* Each operating point at 27 C is a DC sweep of one point, so that the corner's
-* temperature stays the circuit's own
-dc temp 27 27 1
-let vout_a = v(vout)
-if vout_a = -1
+* Each operating point of the search is the first point of a sweep from 27 C to
+* 125 C, so that the default code and the code that the search confirms need no
+* further operating point for that half. A sweep keeps the corner's temperature
+* as the circuit's own.
+setplot const
+let guard_count = 0
+dc temp 27 125 12.25
+let guard_count = length(v(vout))
+let guard_wave = v(vout)
+let guard_points = 9
+let guard_bend = 5e-3
+set guard_name = tc_trim_hot
+.include guard.inc
+if guard_count = 0
   echo "error: tc_trim: the operating point at the default code $&code_a failed"
   quit
 end
+if guard_count ne 9
+  echo "error: tc_trim: the sweep from 27 C to 125 C at code $&code_a gave $&guard_count of its 9 points"
+  quit
+end
+let vout_a = v(vout)[0]
+let a_max = vecmax(v(vout))
+let a_min = vecmin(v(vout))
+let default_max = a_max
+let default_min = a_min
 let vout_default = vout_a
 let ops = 1
 
@@ -107,13 +143,26 @@ end
 while ops < most
   alterparam trim_code = $&code_b
   reset
-  let vout_b = -1
-  dc temp 27 27 1
-  let vout_b = v(vout)
-  if vout_b = -1
+  setplot const
+  let guard_count = 0
+  dc temp 27 125 12.25
+  let guard_count = length(v(vout))
+  let guard_wave = v(vout)
+  let guard_points = 9
+  let guard_bend = 5e-3
+  set guard_name = tc_trim_hot
+  .include guard.inc
+  if guard_count = 0
     echo "error: tc_trim: the operating point at code $&code_b failed"
     quit
   end
+  if guard_count ne 9
+    echo "error: tc_trim: the sweep from 27 C to 125 C at code $&code_b gave $&guard_count of its 9 points"
+    quit
+  end
+  let vout_b = v(vout)[0]
+  let b_max = vecmax(v(vout))
+  let b_min = vecmin(v(vout))
   let ops = ops + 1
   let slope = (vout_a - vout_b) / (code_b - code_a)
   if slope <= 0
@@ -130,15 +179,21 @@ while ops < most
   if best = code_b
     let chosen = code_b
     let vout_chosen = vout_b
+    let chosen_max = b_max
+    let chosen_min = b_min
     break
   end
   if best = code_a
     let chosen = code_a
     let vout_chosen = vout_a
+    let chosen_max = a_max
+    let chosen_min = a_min
     break
   end
   let code_a = code_b
   let vout_a = vout_b
+  let a_max = b_max
+  let a_min = b_min
   let code_b = best
 end
 if chosen < 0
@@ -158,73 +213,63 @@ if abs(vout_chosen - target) > slope / 2
   quit
 end
 
-* SWEEPS AT THE CHOSEN AND THE DEFAULT CODE
-* Each half starts at 27 C from a reset, as the operating points of the search do,
-* or from the search's own solution at 27 C when it ended on the chosen code.
-* Fresh operating points at 125 C and -40 C each failed for one mismatch sample at
+* SWEEPS TO -40 C AT THE CHOSEN AND THE DEFAULT CODE
+* Each starts at 27 C from a reset, as the search's sweeps do. Fresh operating
+* points at 125 C and -40 C each failed for one mismatch sample at
 * hbt_wcs_res_bcs, the second through ngspice's transient fallback into a wrong
-* state, and an operating point that starts from the last solution of another
-* sweep can settle with vout at vdd. Steps of 12.25 C and 8.375 C are exact in binary.
+* state. Steps of 12.25 C and 16.75 C are exact in binary.
 while swept < 2
   if swept = 0
-    let fresh = chosen ne code_b
     let code_b = chosen
-    let vout_b = vout_chosen
   else
-    let fresh = 1
     let code_b = default_code
-    let vout_b = vout_default
   end
-  if fresh
-    alterparam trim_code = $&code_b
-    reset
-  end
-  let points = 0
-  dc temp 27 125 12.25
-  let points = length(v(vout))
-  if points ne 9
-    echo "error: tc_trim: the sweep from 27 C to 125 C at code $&code_b gave $&points of its 9 points"
-    quit
-  end
-  let vout_max = vecmax(v(vout))
-  let vout_min = vecmin(v(vout))
+  alterparam trim_code = $&code_b
   reset
-  let points = 0
-  dc temp 27 -40 -8.375
-  let points = length(v(vout))
-  if points ne 9
-    echo "error: tc_trim: the sweep from 27 C to -40 C at code $&code_b gave $&points of its 9 points"
+  setplot const
+  let guard_count = 0
+  dc temp 27 -40 -16.75
+  let guard_count = length(v(vout))
+  let guard_wave = v(vout)
+  let guard_points = 5
+  let guard_bend = 2e-3
+  set guard_name = tc_trim_cold
+  .include guard.inc
+  if guard_count ne 5
+    echo "error: tc_trim: the sweep from 27 C to -40 C at code $&code_b gave $&guard_count of its 5 points"
     quit
-  end
-  if vecmax(v(vout)) > vout_max
-    let vout_max = vecmax(v(vout))
-  end
-  if vecmin(v(vout)) < vout_min
-    let vout_min = vecmin(v(vout))
-  end
-  if vout_b > vout_max
-    let vout_max = vout_b
-  end
-  if vout_b < vout_min
-    let vout_min = vout_b
   end
   if swept = 0
-    let tc_ppm = 1e6 * (vout_max - vout_min) / (vout_b * span)
+    if vecmax(v(vout)) > chosen_max
+      let chosen_max = vecmax(v(vout))
+    end
+    if vecmin(v(vout)) < chosen_min
+      let chosen_min = vecmin(v(vout))
+    end
+    let tc_ppm = 1e6 * (chosen_max - chosen_min) / (vout_chosen * span)
     let swept = 1
     if chosen = default_code
       let tc_default_ppm = tc_ppm
       let swept = 2
     end
   else
-    let tc_default_ppm = 1e6 * (vout_max - vout_min) / (vout_b * span)
+    if vecmax(v(vout)) > default_max
+      let default_max = vecmax(v(vout))
+    end
+    if vecmin(v(vout)) < default_min
+      let default_min = vecmin(v(vout))
+    end
+    let tc_default_ppm = 1e6 * (default_max - default_min) / (vout_default * span)
     let swept = 2
   end
 end
 let vout_27 = vout_chosen
-print vout_default
-print vout_27
-print tc_ppm
-print tc_default_ppm
+if guard_failures eq 0
+  print vout_default
+  print vout_27
+  print tc_ppm
+  print tc_default_ppm
+end
 .endc
 
 .end

@@ -19,8 +19,11 @@ Vbit4 bit4 0 0
 set numdgt = 12
 let supply = 3.3
 option temp = 27
+let guard_failures = 0
+let codes = 32
+let vout_all = vector(codes)
 let code = 0
-while code < 32
+while code < codes
   let rest = code
   let bit = 0
   while bit < 5
@@ -43,11 +46,28 @@ while code < 32
     let rest = floor(rest / 2)
     let bit = bit + 1
   end
+  setplot const
+  let guard_count = 0
   op
-  let vout_code = v(vout)
-  echo "vout_$&code = $&vout_code"
+  let guard_count = length(v(vout))
+  let guard_points = 1
+  let guard_bend = 0
+  let guard_end = 0
+  set guard_name = trim_code_$&code
+  .include guard.inc
+  let vout_all[code] = v(vout)
   destroy
   let code = code + 1
+end
+
+* FIGURES
+if guard_failures eq 0
+  let code = 0
+  while code < codes
+    let vout_code = vout_all[code]
+    echo "vout_$&code = $&vout_code"
+    let code = code + 1
+  end
 end
 .endc
 

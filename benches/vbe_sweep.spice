@@ -24,9 +24,22 @@ set num_threads=1
 let swept = vector(35)
 let vbe = vector(35)
 let dvbe = vector(35)
+let guard_failures = 0
 
 * TEMPERATURE SWEEP
+setplot const
+let guard_count = 0
 dc temp -40 125 5
+let guard_count = length(v(c_one))
+let guard_wave = v(c_one)
+let guard_points = 34
+* VBE bends by at most 25 uV between neighbours at the three corners of the
+* fit. A point off by 50 uV, a tenth of the fit's residual limit, bends it by
+* 0.1 mV.
+let guard_bend = 0.1e-3
+let guard_end = 0
+set guard_name = vbe_sweep
+.include guard.inc
 let index = 0
 while index < 34
   let swept[index] = "temp-sweep"[index]
@@ -37,7 +50,15 @@ end
 
 * 27 C
 option temp = 27
+setplot const
+let guard_count = 0
 op
+let guard_count = length(v(c_one))
+let guard_points = 1
+let guard_bend = 0
+let guard_end = 0
+set guard_name = vbe_27
+.include guard.inc
 let swept[34] = 27
 let vbe[34] = v(c_one)
 let dvbe[34] = v(c_one) - v(c_ratio)
@@ -46,15 +67,17 @@ let dvbe[34] = v(c_one) - v(c_ratio)
 * Printed after the last analysis, since a solver note on stderr can land
 * inside a line that stdout has not flushed yet.
 version -s
-let index = 0
-while index < 35
-  let temp_$&index = swept[index]
-  let vbe_$&index = vbe[index]
-  let dvbe_$&index = dvbe[index]
-  print temp_$&index
-  print vbe_$&index
-  print dvbe_$&index
-  let index = index + 1
+if guard_failures eq 0
+  let index = 0
+  while index < 35
+    let temp_$&index = swept[index]
+    let vbe_$&index = vbe[index]
+    let dvbe_$&index = dvbe[index]
+    print temp_$&index
+    print vbe_$&index
+    print dvbe_$&index
+    let index = index + 1
+  end
 end
 .endc
 

@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan's design review found eleven faults, and a second review of the plan
-added four cases. Each row names the test or run that covers it, or the part
+The plan's design review found eleven faults, a second review of the plan
+added four cases, and two later reviews ran the design after extraction. Each row names the test or run that covers it, or the part
 that will bring it. A part that is not built yet also has a row in
 signoff/pending.
 
@@ -304,3 +304,150 @@ bgr_core, its loop and its trim.
        untrimmed figure from the same run, sweeps of about 10 C steps.
      - The README gives each new bench's time on one core and the whole
        CI under ``taskset -c 0,1`` in the run it names under CI.
+
+Third review and its change
+---------------------------
+
+The third review ran the landed design after extraction, and a review of the
+changed plan followed. Findings 21, 25, 26, 27 and 34 bear on the output stage
+and the refinement, which later work brings. The runs named below are those of
+doc/operating_points.rst and of the README's sections After extraction and CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 21
+     - Settling misses by design, since the charge that ng takes over a load
+       step comes through Cc and returns at the outer crossover.
+     - The plan's Load step, an output stage that holds the inner loop at
+       high load by other means than capacitance at ng.
+     - Not built yet. settle_on and settle_off stand in signoff/pending with
+       their figures after extraction.
+   * - 22
+     - Operating points after extraction fail on the kit's model, with NaN
+       from VBIC's temperature limiting.
+     - Solve with the kit's default model. ngspice's first Newton solve is
+       skipped, gmin stepping moves by a factor of 3
+       (``noopiter gminfactor=3``), no node has a shunt, and the tc bench
+       sweeps outward from 27 C.
+     - doc/operating_points.rst, which records the attempts at the failing
+       condition, the whole runs that chose the gmin factor, the three
+       whole runs without a shunt and with 1e12 and 1e14 Ohm, and the check
+       of the solve against separate operating points and a merged copy.
+       tests/test_benches.py holds the solution with and without
+       ``noopiter`` to 0.1 mV and 0.2 ppm/C.
+   * - 23
+     - CI past its hard limit on two cores.
+     - The solve first, then sweep points and transient lengths.
+     - Not met on two cores. The spec group of the run without a shunt
+       spent 12,738 core-seconds (README, CI). CI on two cores is an issue
+       of its own.
+   * - 24
+     - A suspected second DC state.
+     - A bench that counts the stable states, with a row of exactly one.
+     - Not built yet. bgr:spec:*states on the locked list stands for it.
+   * - 25
+     - The candidates leave a floor above the settling aim, and the release
+       edge was untreated.
+     - The floor and its levers with the 100 pF margin beside them, and the
+       pull-down's peak as a refined size.
+     - Not built yet. settle_off stands in signoff/pending with its figure.
+   * - 26
+     - The schematic aim assumed a fixed extraction loss.
+     - The refinement's decks carry the extracted wiring capacitance.
+     - Not built yet, with the refinement.
+   * - 27
+     - The refinement could end on a corner it never ran.
+     - Rescreen all six corners at each new best, a closing run at all
+       corners, and write only when it meets.
+     - Not built yet, with the refinement.
+   * - 28
+     - The CI paragraph did not reach the hard limit.
+     - Re-estimate from measured extracted runs, levers in order.
+     - Not met. The README's CI section gives each bench's core-seconds in
+       the whole run without a shunt, with the spec faults not yet entered.
+   * - 29
+     - A 'tool:' route would have judged rows on a changed model.
+     - Solving with the kit's default model is a bench deliverable.
+     - No row is listed with 'tool:'. signoff supplies the kit's model to
+       every run, and ``noopiter gminfactor=3`` changes only how ngspice
+       looks for the solution.
+
+Fourth review and its change
+----------------------------
+
+The fourth review ran the landed design of 78df192 after extraction, and a
+review of the changed plan followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 30
+     - A sweep that ends early still yields a figure from the deck.
+     - Every analysis checks its count of points, every transient its end
+       time, and a failed analysis prints no figure.
+     - benches/guard.inc in every bench. tests/test_guard.py runs a short
+       sweep, a sweep one point short, a short transient, one 2 ppm short,
+       a transient with no point and an op with no solution from
+       tests/cases/guard_*.spice, and tests/test_benches.py the tc bench
+       with a load that stops its sweep.
+   * - 31
+     - A sweep converges on a wrong point with no error.
+     - The second-difference guard in every sweep, and no pending row for a
+       solve.
+     - The guard's planted jump and the cases just past each bound in
+       tests/test_guard.py, the kinks in tests/test_tc_trim.py, and the tc
+       row met at all six corners in the whole run without a shunt
+       (doc/operating_points.rst).
+   * - 32
+     - The extracted netlist is ill-conditioned.
+     - The shunt chosen from runs at every condition, then vss straps, then
+       nodesets for runs that still fail.
+     - The three whole runs of doc/operating_points.rst, The shunt at every
+       condition. No run was left unsolved without a shunt, so the straps
+       and nodesets were not needed.
+   * - 33
+     - The selft = 0 nodeset route is slow.
+     - A later technique, tried only for a run whose plain solve fails.
+     - Not used, since every run solved plainly. The attempts at the
+       failing condition in doc/operating_points.rst give its times.
+   * - 34
+     - A capacitor from ng to vdd cannot serve both loops.
+     - The output stage with Cm from ng to vout.
+     - Not built yet.
+   * - 35
+     - A pending row for one condition hides the rest of its row.
+     - Every condition solves, and a row that stood for a solve leaves the
+       list.
+     - vout, vout_mc, tc, line, idd and vce are met at every condition in
+       the whole run without a shunt and leave signoff/pending.
+   * - 36
+     - The nodeset route would slow every run of its bench.
+     - Nodesets only for a run whose plain solve fails.
+     - Not used, as for finding 33.
+   * - 37
+     - The budget still cannot fit, and fewer devices is no lever.
+     - Transients and noise remeasured on the solved netlist, the faults
+       counted before they enter.
+     - Not met yet. CI on two cores is an issue of its own.
+   * - 38
+     - A step bound on the sweep would void correct curves.
+     - A second-difference bound, with a steep straight case that must pass.
+     - tests/test_guard.py passes a straight curve of 0.8 mV/C and a smooth
+       bandgap curve, and holds the tc bench's bounds from just inside and
+       just past. The states bench is not built yet.
+   * - 39
+     - The landings were ordered so that each could time out.
+     - The cuts and the solve land together, first.
+     - The cuts in psrr and tc_trim land with the guards and the solve
+       (doc/operating_points.rst, Time).

@@ -1,10 +1,12 @@
 import dataclasses
 import re
+import shutil
 from pathlib import Path
 
 from . import netlist, spice
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "tc.spice"
+GUARD = Path(__file__).resolve().parents[1] / "benches" / "guard.inc"
 CROSSING = ("hbt_wcs_res_bcs", "hbt_bcs_res_wcs")
 FIGURES = ["tc_ppm", "vout_27"]
 WINDOW = 4
@@ -43,6 +45,7 @@ def run(point, folder, cores, codes):
         netlist.write(variant, point.path.as_posix(), cells)
         deck = folder / f"code_{code}" / "tc.spice"
         deck.write_text(BENCH.read_text().replace("../cells/", f"{cells.resolve().as_posix()}/"))
+        shutil.copy(GUARD, deck.parent)
         for corner in CROSSING:
             jobs.append(dict(deck=deck, folder=folder / f"code_{code}" / corner, figures=FIGURES, corner=corner))
             keys.append((code, corner))

@@ -1,4 +1,5 @@
 import math
+import shutil
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,10 +10,13 @@ from . import netlist, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "tc_code.spice"
+GUARD = ROOT / "benches" / "guard.inc"
 TRIM_BENCH = ROOT / "benches" / "tc_trim.sp"
 PARAMETERS = ROOT / "designs" / "bgr_trim.spice"
 # The line of benches/tc_trim.sp that reads the parameters
 INCLUDE = ".include ../designs/bgr_trim.spice"
+# The line that guards its sweeps, which a copy elsewhere reads from benches/
+GUARD_INCLUDE = ".include guard.inc"
 CORNER = "tt"
 LAST_CODE = 31
 TEMPS_C = np.arange(-40, 126, 5)
@@ -127,6 +131,7 @@ def run(point, folder, cores, runs=RUNS):
     netlist.write(point, point.path.as_posix(), cells)
     deck = folder / BENCH.name
     deck.write_text(BENCH.read_text().replace("../cells/", f"{cells.resolve().as_posix()}/"))
+    shutil.copy(GUARD, folder)
 
     def measure(codes):
         jobs = [
@@ -190,6 +195,7 @@ def trimmed_deck(folder, parameters_path, cells=ROOT / "cells"):
         raise TargetError(f"{TRIM_BENCH.name}: expected one line {INCLUDE!r}")
     text = text.replace(INCLUDE, f".include {Path(parameters_path).resolve().as_posix()}")
     text = text.replace("../cells/", f"{Path(cells).resolve().as_posix()}/")
+    text = text.replace(GUARD_INCLUDE, f".include {GUARD.as_posix()}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / TRIM_BENCH.name

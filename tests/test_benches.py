@@ -6,11 +6,24 @@ from pavrefsizer import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
+GUARD = "guard.inc"
 SPAN_C = 165
 
 
 def run(name, figures, folder, **options):
     return spice.run(BENCHES / f"{name}.spice", folder, figures, corner="tt", **options)
+
+
+def copy(folder, name, old=None, new=None, guard=True):
+    # A bench beside the guard, or beside an empty one, with one planted change
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (BENCHES / f"{name}.spice").read_text().replace("../cells/", f"{(ROOT / 'cells').as_posix()}/")
+    if old is not None:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    (folder / f"{name}.spice").write_text(text)
+    (folder / GUARD).write_text((BENCHES / GUARD).read_text() if guard else "")
+    return folder / f"{name}.spice"
 
 
 @pytest.fixture(scope="module")
@@ -51,8 +64,19 @@ def test_box_tc_from_the_printed_points(tc):
 
 
 def test_tc_27_point_matches_the_op_bench(tc, op):
-    # Two runs of one circuit, a DC sweep read between 25 and 30 C and an op at 27 C
+    # Two runs of one circuit, the first point of a DC sweep and an op, both at 27 C
     assert tc["vout_27"] == pytest.approx(op["vout"], abs=0.2e-3)
+
+
+def test_sweep_that_stops_fails(tmp_path):
+    # A load with no DC solution above 100 C stops the sweep to 125 C after 88.25 C
+    plant = "Bplant vout 0 I = (temper > 100) * (v(vout) > 1.5 ? 1 : -1)\n"
+    deck = copy(tmp_path, "tc", "Vdd vdd 0 {vdd}\n", "Vdd vdd 0 {vdd}\n" + plant)
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path / "run", ["tc_ppm"], corner="tt")
+    log = (tmp_path / "run" / spice.LOG).read_text()
+    assert "Error: guard tc_hot holds 6 points, not 9" in log
+    assert "tc_ppm =" not in log
 
 
 # LINE
@@ -64,3 +88,24 @@ def test_line_ends_match_two_operating_points(line, tmp_path):
     # Never less than the span of the two points, to the 1 uV that two solves agree to
     assert line["line_mv"] >= 1e3 * abs(high - low) - 1e-3
     assert line["line_mv"] == pytest.approx(1e3 * abs(high - low), rel=0.1)
+
+
+# STRAIGHT TO GMIN STEPPING
+# signoff's runs skip ngspice's first Newton solve (noopiter in signoff/bgr.toml).
+# The solution must be the one that the default path finds.
+@pytest.mark.parametrize("name, figure, tolerance", [("op", "vout", 0.1e-3), ("tc", "tc_ppm", 0.2)])
+def test_gmin_stepping_alone_finds_the_same_solution(name, figure, tolerance, op, tc, tmp_path):
+    deck = copy(tmp_path, name, ".option klu\n", ".option klu noopiter\n")
+    values = spice.run(deck, tmp_path / "run", [figure], corner="tt")
+    default = {"op": op, "tc": tc}[name][figure]
+    assert values[figure] == pytest.approx(default, abs=tolerance)
+
+
+# GUARD
+# The guard only reads the benches' vectors, so with an empty include in its
+# place every figure prints the same
+@pytest.mark.parametrize("name", ["op", "tc", "line"])
+def test_guard_leaves_the_figures_unchanged(name, request, tmp_path):
+    guarded = request.getfixturevalue(name)
+    deck = copy(tmp_path, name, guard=False)
+    assert spice.run(deck, tmp_path / "run", list(guarded), corner="tt") == guarded

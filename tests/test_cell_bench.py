@@ -8,6 +8,7 @@ from pavrefsizer import design, reference, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cell.sp"
+GUARD = ROOT / "benches" / "guard.inc"
 DESIGN = ROOT / "designs" / "bgr.toml"
 FIGURES = [
     "cell_e",
@@ -77,3 +78,12 @@ def test_box_tc_from_the_printed_points(figures):
     hand = 1e6 * (figures["e_max"] - figures["e_min"]) / (figures["e_27"] * SPAN_C)
     # Seven printed digits leave about 0.01 ppm/C
     assert figures["cell_tc_ppm"] == pytest.approx(hand, abs=0.02)
+
+
+# GUARD
+def test_guard_leaves_the_figures_unchanged(figures, tmp_path):
+    # With an empty include in the guard's place every figure prints the same
+    deck = tmp_path / BENCH.name
+    deck.write_text(BENCH.read_text().replace("../cells/", f"{(ROOT / 'cells').as_posix()}/"))
+    (tmp_path / GUARD.name).write_text("")
+    assert spice.run(deck, tmp_path / "run", FIGURES, corner="tt") == figures

@@ -1,4 +1,5 @@
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -8,9 +9,12 @@ from pavrefsizer import design, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "loop.spice"
+GUARD = ROOT / "benches" / "guard.inc"
 CASES = ROOT / "tests" / "cases"
 FIGURES = ["pm_deg", "pm_outer_deg", "crossover_outer_hz", "pm_inner_deg", "crossover_inner_hz"]
 FINE = np.logspace(1, 9, 801)
+# The row's condition of 100 pF and no load
+LOAD = {"cload": 100e-12, "iload": 0.0}
 
 
 def bench_grid():
@@ -28,6 +32,7 @@ def measure(case, folder, **params):
     deck = folder / case.name
     folder.mkdir(parents=True, exist_ok=True)
     deck.write_text(text)
+    shutil.copy(GUARD, folder)
     return spice.run(deck, folder / "run", FIGURES, params=params)
 
 
@@ -108,16 +113,19 @@ def second_order_margin(overshoot_pct):
     return np.degrees(np.arctan(2 * zeta / np.sqrt(np.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))
 
 
-def test_margin_against_closed_loop_step(tmp_path):
+@pytest.fixture(scope="module")
+def loop_tt(tmp_path_factory):
+    return spice.run(BENCH, tmp_path_factory.mktemp("loop"), FIGURES, corner="tt", params=LOAD)
+
+
+def test_margin_against_closed_loop_step(tmp_path, loop_tt):
     # At tt with 100 pF and no load the outer probe reads near 60 degrees, where
     # the step overshoots by a few per cent; 30 or 120 degrees would read 37 % or none
-    load = {"cload": 100e-12, "iload": 0.0}
-    loop = spice.run(BENCH, tmp_path / "loop", FIGURES, corner="tt", params=load)
     step = spice.run(CASES / "loop_step.spice", tmp_path / "step", ["overshoot_pct", "step_mv"],
-                     corner="tt", params=load)
+                     corner="tt", params=LOAD)
     # vout follows a step at fb by the divider's gain
     assert step["step_mv"] == pytest.approx(1.72, rel=0.05)
-    assert second_order_margin(step["overshoot_pct"]) == pytest.approx(loop["pm_outer_deg"], abs=6)
+    assert second_order_margin(step["overshoot_pct"]) == pytest.approx(loop_tt["pm_outer_deg"], abs=6)
 
 
 # FIRST CUT
@@ -127,7 +135,8 @@ def test_first_cut_misses_fifty_degrees(tmp_path):
     deck.write_text(BENCH.read_text().replace(
         "../cells/bgr_core.spice", (CASES / "bgr_core_first_cut.spice").as_posix()).replace(
         "../cells/bgr_cell.spice", (ROOT / "cells" / "bgr_cell.spice").as_posix()))
-    figures = spice.run(deck, tmp_path / "run", FIGURES, corner="tt", params={"cload": 100e-12, "iload": 0.0})
+    shutil.copy(GUARD, tmp_path)
+    figures = spice.run(deck, tmp_path / "run", FIGURES, corner="tt", params=LOAD)
     assert figures["pm_inner_deg"] < 25
     assert figures["pm_deg"] == figures["pm_inner_deg"]
 
@@ -135,3 +144,12 @@ def test_first_cut_misses_fifty_degrees(tmp_path):
 def test_bench_trim_is_the_default_code():
     code = int(re.search(r"(?m)^\.param code=(\d+)$", BENCH.read_text()).group(1))
     assert code == design.load(ROOT / "designs" / "bgr.toml").core.default_code
+
+
+# GUARD
+def test_guard_leaves_the_figures_unchanged(tmp_path, loop_tt):
+    # With an empty include in the guard's place every figure prints the same
+    deck = tmp_path / "loop.spice"
+    deck.write_text(BENCH.read_text().replace("../cells/", f"{(ROOT / 'cells').as_posix()}/"))
+    (tmp_path / GUARD.name).write_text("")
+    assert spice.run(deck, tmp_path / "run", FIGURES, corner="tt", params=LOAD) == loop_tt

@@ -56,13 +56,13 @@ def test_code_is_the_hand_figure(committed, point):
 
 
 def test_sweeps_reach_both_ends(committed_run, point):
-    # Two sweeps a code from 27 C, of nine points each, at the chosen and the default code
+    # A sweep to 125 C of nine points for each code of the search, then one to -40 C
+    # of five points for the chosen and the default code
     folder, figures = committed_run
     log = (folder / "run" / spice.LOG).read_text()
     rows = [line.split(":")[1].strip() for line in log.splitlines() if line.startswith("No. of Data Rows")]
-    sweeps = 2 if figures["trim_code"] == point.core.default_code else 4
-    assert rows.count("9") == sweeps
-    assert rows.count("1") == figures["trim_ops"]
+    cold = 1 if figures["trim_code"] == point.core.default_code else 2
+    assert rows == ["9"] * int(figures["trim_ops"]) + ["5"] * cold
 
 
 def test_chosen_code_lies_within_half_a_step(committed, point):
@@ -73,7 +73,8 @@ def test_chosen_code_lies_within_half_a_step(committed, point):
 
 
 def test_default_box_tc_matches_the_tc_bench(committed, tmp_path):
-    # bgr holds the default code, and the tc bench sweeps it in 11 C steps
+    # bgr holds the default code. The tc bench sweeps it from 27 C in the same steps to
+    # 125 C and in half the steps to -40 C, so its points there include the bench's.
     tc = spice.run(ROOT / "benches" / "tc.spice", tmp_path, ["tc_ppm", "vout_27"], corner="tt")
     assert committed["vout_default"] == pytest.approx(tc["vout_27"], abs=0.2e-3)
     assert committed["tc_default_ppm"] == pytest.approx(tc["tc_ppm"], abs=0.5)
@@ -90,6 +91,10 @@ def test_nearer_code(committed, point, tmp_path, lsbs, step):
     assert abs(figures["trim_error_mv"]) <= figures["trim_lsb_mv"] / 2
     if step == 0:
         assert figures["tc_ppm"] == figures["tc_default_ppm"]
+    else:
+        # The default code's curve is the committed run's on either side of the chosen code
+        assert figures["tc_default_ppm"] == pytest.approx(committed["tc_default_ppm"], abs=1e-3)
+        assert abs(figures["tc_ppm"] - figures["tc_default_ppm"]) > 0.1
 
 
 # PLANTED CASES
@@ -108,6 +113,40 @@ def test_planted_case_fails(tmp_path, name, line):
     message, lines = planted(tmp_path, CASES / f"tc_trim_{name}.spice")
     assert len(lines) == 1 and lines[0].startswith(line)
     assert "tc_ppm" not in (tmp_path / "run" / spice.LOG).read_text().split("error: tc_trim:")[-1]
+
+
+# GUARDS
+@pytest.mark.parametrize("name, line", [
+    ("hot_fails", "Error: guard tc_trim_hot holds 6 points, not 9"),
+    ("cold_fails", "Error: guard tc_trim_cold holds 3 points, not 5"),
+])
+def test_guard_counts_the_points(tmp_path, name, line):
+    planted(tmp_path, CASES / f"tc_trim_{name}.spice")
+    log = (tmp_path / "run" / spice.LOG).read_text()
+    assert [text.strip() for text in log.splitlines() if text.startswith("Error: guard")] == [line]
+
+
+def test_guard_bounds_the_bend_of_the_cold_sweeps(tmp_path):
+    # The figures of the trim are printed before the sweeps to -40 C, and none after them
+    with pytest.raises(spice.SpiceError, match="Error: guard tc_trim_cold bends by 0.0033"):
+        trimmed(tmp_path, CASES / "tc_trim_cold_kink.spice")
+    log = (tmp_path / "run" / spice.LOG).read_text()
+    printed = {line.split("=")[0].strip() for line in log.splitlines() if "=" in line}
+    assert sorted(printed & set(trim_target.TRIM_FIGURES)) == ["trim_code", "trim_error_mv", "trim_lsb_mv", "trim_ops"]
+    assert not [line for line in log.splitlines() if line.startswith("error: tc_trim:")]
+
+
+def test_guard_bounds_the_bend_of_the_hot_sweeps(tmp_path):
+    with pytest.raises(spice.SpiceError, match="Error: guard tc_trim_hot bends by"):
+        trimmed(tmp_path, CASES / "tc_trim_hot_kink.spice")
+    log = (tmp_path / "run" / spice.LOG).read_text()
+    printed = {line.split("=")[0].strip() for line in log.splitlines() if "=" in line}
+    assert not printed & {"tc_ppm", "tc_default_ppm"}
+
+
+def test_slight_kink_passes_the_guard(tmp_path):
+    # The run fails on any error line, so that it prints every figure is the check
+    trimmed(tmp_path, CASES / "tc_trim_cold_slight_kink.spice")
 
 
 def test_vout_that_does_not_follow_the_code(tmp_path):

@@ -13,6 +13,7 @@ BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases"
 DESIGN = ROOT / "designs" / "bgr.toml"
 SETTLE = "settle.inc"
+GUARD = "guard.inc"
 # As in the benches
 HALF_NS = 2000
 AFTER_RAMP_US = 60
@@ -36,11 +37,13 @@ def case(name, figures, folder, **options):
     return spice.run(CASES / f"{name}.spice", folder / name, figures, **options)
 
 
-def copy(tmp_path, name, old=None, new=None, cells=ROOT / "cells"):
-    # A bench copied beside its cells, with one planted change
+def copy(tmp_path, name, old=None, new=None, cells=ROOT / "cells", guard=True):
+    # A bench copied beside its cells, with one planted change, and beside the
+    # guard or an empty include in its place
     benches = tmp_path / "benches"
     benches.mkdir(exist_ok=True)
     shutil.copy(BENCHES / SETTLE, benches)
+    (benches / GUARD).write_text((BENCHES / GUARD).read_text() if guard else "")
     text = (BENCHES / f"{name}.spice").read_text()
     if old is not None:
         assert text.count(old) == 1
@@ -201,12 +204,46 @@ def test_psrr_figures_are_sane(tmp_path):
     assert values["psrr_low_db"] == pytest.approx(-20 * math.log10(abs(high - low) / 0.1), abs=0.5)
 
 
+def test_psrr_figures_match_runs_at_each_frequency(tmp_path):
+    # The bench reads both figures from one sweep. The copy solves an operating point
+    # and runs at one frequency for each, as the bench did before.
+    figures = ["psrr_db", "psrr_low_db"]
+    one = run("psrr", figures, tmp_path / "one")
+    deck = copy(tmp_path, "psrr")
+    text = deck.read_text()
+    deck.write_text(text[:text.index(".control")] + f".include {(CASES / 'psrr_two_runs.inc').as_posix()}\n.end\n")
+    two = spice.run(deck, tmp_path / "two", figures, corner="tt")
+    assert one["psrr_low_db"] == pytest.approx(two["psrr_low_db"], abs=0.01)
+    assert one["psrr_db"] == pytest.approx(two["psrr_db"], abs=0.01)
+    # 10 Hz and 1 MHz lie far apart on the curve, so a figure read at the wrong point fails
+    assert two["psrr_low_db"] - two["psrr_db"] > 10
+
+
+@pytest.mark.parametrize("sweep, errors", [
+    ("ac dec 2 10 1meg", ["Error: guard psrr holds 11 points, not 6"]),
+    ("ac dec 1 10 100k", ["Error: guard psrr holds 5 points, not 6",
+                          "Error: psrr sweep holds 10 Hz 1 times and 1 MHz 0 times, not once each"]),
+    ("ac dec 1 20 2meg", ["Error: psrr sweep holds 10 Hz 0 times and 1 MHz 0 times, not once each"]),
+])
+def test_psrr_sweep_without_its_points_prints_no_figure(tmp_path, sweep, errors):
+    deck = copy(tmp_path, "psrr", "ac dec 1 10 1meg", sweep)
+    with pytest.raises(spice.SpiceError, match="Error"):
+        spice.run(deck, tmp_path / "run", ["psrr_db", "psrr_low_db"], corner="tt")
+    log = (tmp_path / "run" / spice.LOG).read_text().splitlines()
+    assert [line.strip() for line in log if line.startswith("Error")] == errors
+    assert not [line for line in log if line.startswith(("psrr_db", "psrr_low_db"))]
+
+
 # NOISE
-def test_noise_figures_are_sane(tmp_path):
-    values = run("noise", ["noise_uv", "noise_1hz_nv"], tmp_path / "noise")
+@pytest.fixture(scope="module")
+def noise(tmp_path_factory):
+    return run("noise", ["noise_uv", "noise_1hz_nv"], tmp_path_factory.mktemp("noise"))
+
+
+def test_noise_figures_are_sane(noise):
     # Flicker noise dominates, and a 1/f density over two decades integrates to S(1 Hz) ln 100
-    flicker_uv = 1e-3 * values["noise_1hz_nv"] * math.sqrt(math.log(100))
-    assert values["noise_uv"] == pytest.approx(flicker_uv, rel=0.1)
+    flicker_uv = 1e-3 * noise["noise_1hz_nv"] * math.sqrt(math.log(100))
+    assert noise["noise_uv"] == pytest.approx(flicker_uv, rel=0.1)
 
 
 def test_negative_noise_power_fails(tmp_path):
@@ -216,3 +253,13 @@ def test_negative_noise_power_fails(tmp_path):
     deck.write_text("\n".join(line for line in deck.read_text().splitlines() if "xbgr." not in line) + "\n")
     with pytest.raises(spice.SpiceError, match="output noise power density falls to -"):
         spice.run(deck, tmp_path / "run", ["noise_uv"], corner="tt")
+
+
+# GUARD
+# The guard only reads the benches' vectors, so with an empty include in its
+# place every figure prints the same
+@pytest.mark.parametrize("name", ["step", "startup", "noise"])
+def test_guard_leaves_the_figures_unchanged(name, request, tmp_path):
+    guarded = request.getfixturevalue(name)
+    deck = copy(tmp_path, name, guard=False)
+    assert spice.run(deck, tmp_path / "run", list(guarded), corner="tt") == guarded

@@ -1,5 +1,5 @@
 * The design point's figures with a load that has no DC solution below -20 C, so the
-* operating points at 27 C and the sweep to 125 C pass and the sweep to -40 C stops
+* search and its sweeps to 125 C pass and the sweep to -40 C stops
 .param trim_target_v = 1.794
 .param trim_lsb_v = 0.00303
 .param trim_default_code = 19

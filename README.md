@@ -46,6 +46,7 @@ The project needs the `signoff` command, which judges DRC, LVS, extraction and e
 | Loop bench | benches/loop.spice | two Tian probes on bgr_core, between tap and fb and between ng and ngp, in one run |
 | Inner loop by hand | pavrefsizer/loop.py, benches/loop_devices.spice | the margin of the loop through Cc at the nine loads, printed by `pavrefsizer size` |
 | Transient benches | benches/step.spice, startup.spice, settle.inc | the load step and the start-up of bgr, with the settling measure they share |
+| Analysis guard | benches/guard.inc | the count of points, the bend between neighbouring points and the end time of each analysis in the benches, whose figures print only when it passes |
 | psrr and noise | benches/psrr.spice, noise.spice | supply rejection at 1 MHz and output noise from 0.1 to 10 Hz |
 | Default trim code | pavrefsizer/centre.py | `pavrefsizer centre`, the code between the two crossing corners |
 | Trim check | pavrefsizer/trim_check.py, benches/trim_codes.spice | `pavrefsizer check trim`, vout at all 32 codes |
@@ -167,7 +168,7 @@ MP stands first in its row and the pull-down's output first in its own, so that 
 
 ### After extraction
 
-signoff extracts bgr_core and bgr with wire resistance (parasitics = "rc"), and every row is judged on those netlists. The figures below are from a `signoff run` of commit dc29d43 on this machine's cores, whose netlists and decks are those of 57e456b.
+signoff extracts bgr_core and bgr with wire resistance (parasitics = "rc"), and every row is judged on those netlists. The figures below are from the `.ci/run` named under CI, which ended SIGNOFF OPEN on pm, settle_on and settle_off alone.
 
 | Cell | Area | drc, lvs, pex |
 |---|---|---|
@@ -179,25 +180,25 @@ bgr misses the stretch limit of 30,000 um2 by a factor of 4.8. bgr_cell is the l
 
 The first layout drew every net as a 0.3 um track, with MP at the far end of its row. A `signoff run` of it, outside CI and not committed, gave a box TC of 7851 ppm/C at tt, because the temperature sweep settled on a new vout at every other point, while separate operating points at 75 and 80 C both gave 1.802 V. With the wires of vdd and vss kept and all other wires shorted, no operating point was found at -40 C. With the wires of vss and of one other group kept, the trim's, r1b's or vdd's, vout at 27 C rose by 5.0, 2.3 and 4.9 mV against all of those shorted. The wide tracks and the order of the rows above came from those runs.
 
-The extracted substrate holds resistors from ties to ties up to 1e15 Ohm, and ngspice then fails to find some operating points at all. signoff/bgr.toml gives every node 1e14 Ohm to ground for that reason. Shunts of 1e12 and 1e13 Ohm and a gmin of 1e-15 each left other conditions without one. Even so, nine simulations of the run above found no operating point, and each row that they leave open stands in signoff/pending with the condition and the figure of the rest. benches/noise.spice guesses the main nodes with .nodeset, since its sparse solver spent more than 8 minutes on the operating point at tt without them.
+ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks after it do not always recover. signoff/bgr.toml therefore runs every bench with `noopiter gminfactor=3`, which goes straight to gmin stepping and moves gmin by a factor of 3 a step, and with no shunt on the nodes. Whole runs with a shunt of 1e12 or 1e14 Ohm on every node lost runs that the run without one solved. The tc bench sweeps outward from its operating point at 27 C, since a fresh operating point at -40 C reached a wrong state. doc/operating_points.rst records the attempts, the whole runs behind each choice and the check of the solve against separate operating points. benches/noise.spice guesses the main nodes with .nodeset, since its sparse solver spent more than 8 minutes on the operating point at tt without them.
 
 | Row | Limit | After extraction |
 |---|---|---|
-| vout | 1.755 to 1.845 V | met at all six corners |
-| vout_mc | 1.755 to 1.845 V | 1.782 to 1.811 V, sample 16 has no operating point |
-| tc | 40 ppm/C | at most 39.6 ppm/C at hbt_wcs_res_bcs, tt has no operating point |
+| vout | 1.755 to 1.845 V | 1.781 to 1.814 V |
+| vout_mc | 1.755 to 1.845 V | 1.782 to 1.811 V |
+| tc | 40 ppm/C | at most 39.6 ppm/C at hbt_wcs_res_bcs |
 | tc_mc | 40 ppm/C | at most 35.2 ppm/C at sample 9 |
-| line | 3 mV | at most 2.24 mV, ss_hot has no operating point at 2.7 V |
-| idd | 80 uA | at most 68.4 uA, hbt_wcs_res_bcs has no operating point at 3.6 V |
-| vce | 1.5 V | at most 1.27 V, hbt_wcs_res_bcs has none at 3.6 V at 27 and 125 C |
-| pm | 50 deg | 43.8 deg at ss_cold, 0 pF and 200 uA, 8 of 51 miss, hbt_wcs_res_bcs at 20 uA has no operating point |
+| line | 3 mV | at most 2.24 mV at hbt_wcs_res_bcs |
+| idd | 80 uA | at most 68.4 uA at ff_hot and 3.6 V |
+| vce | 1.5 V | at most 1.27 V |
+| pm | 50 deg | 43.8 deg at ss_cold, 0 pF and 200 uA, 9 of 54 miss |
 | settle_on | 1000 ns | 1487 ns at ss_hot and 0 pF, 17 of 18 miss |
 | settle_off | 1000 ns | 1879 ns at ss_cold and 100 pF, 11 of 18 miss |
 | startup | 50 us | at most 9.4 us |
-| startup_preset | 50 us | at most 16.0 us |
+| startup_preset, the project's | 50 us | at most 16.0 us |
 | tc_trim_mc, the project's | 40 ppm/C | at most 23.2 ppm/C at hbt_bcs_res_wcs sample 18 |
 
-The stretch rows read as follows. psrr misses with 2.9 to 9.7 dB at 1 MHz. noise reads 33.7 to 53.2 uV. tc_3sigma misses with 41.3 ppm/C, and vout_3sigma is not measured, since sample 16 has no operating point. tc_default_mc misses at 24 of 60 samples, up to 66.0 ppm/C.
+Every one of the 294 simulations of the spec group found its operating point, none through ngspice's transient fallback. tc at hbt_wcs_res_bcs reads 39.6 ppm/C after extraction against 35.8 on the schematic, 0.4 ppm/C inside its limit. The stretch rows read as follows. psrr misses with 2.9 to 9.7 dB at 1 MHz. noise reads 33.7 to 53.2 uV. tc_3sigma misses with 41.3 ppm/C, and vout_3sigma meets with 1.771 V. tc_default_mc misses at 24 of 60 samples, up to 66.0 ppm/C.
 
 The inner loop loses about 10 degrees at 0 pF and 200 uA against the schematic. Strapping the gate bar of MP and widening ng and ngp, which bgr joins at the pins, raised it by 0.4 degrees only. Runs of the extracted bgr_core at ss_cold with 0 pF and 200 uA, outside CI, point at the wiring capacitance rather than its resistance.
 
@@ -211,6 +212,16 @@ The inner loop loses about 10 degrees at 0 pF and 200 uA against the schematic. 
 | the 198 fF of wiring on ng removed | 39.9 deg | 53.6 MHz |
 
 Cc sits in the cell's row and the buffer device two rows up, so the buffer's source runs through two channels and a trunk. A layout with Cc beside the buffer device, outside CI, cut that node's wiring to 110 fF and left the margin at 43.7 deg, so it was not kept. The capacitance of vout and of the devices themselves is the next place to look.
+
+### Guarded analyses
+
+The benches pass each analysis through benches/guard.inc before their figures print, so that a sweep that stopped early or settled on a wrong state at one point voids its run rather than print a figure from the wrong curve.
+
+- A DC sweep must hold the count of points it asked for, and the second difference of any three neighbouring points must stay below a bound that the bench states from its curve.
+- An AC, noise or operating point analysis must hold its count of points. A failed analysis holds none.
+- A transient must reach the end time it asked for.
+
+Each failure prints a line "Error: guard NAME ...", as ngspice's own errors do, so both the runner and signoff void the run. In the tc bench vout turns up above 100 C, and the last points of the sweep to 125 C bend by more than the bound of the sweep to -40 C allows, so that sweep has a wider bound of its own. tests/test_guard.py runs the planted cases of tests/cases/guard_*.spice, one for each message and each edge of a bound. The bench tests hold each guarded figure at tt to the figure with an empty include in the guard's place.
 
 ## Loop and compensation
 
@@ -289,7 +300,7 @@ benches/startup.spice ramps the supply from zero with every node from zero, and 
 
 The step and start-up benches share benches/settle.inc. It gives the last time the wave lies outside a 0.5 % band around its value at the end of the window, and prints no figure when that value lies outside 1.755 to 1.845 V, so the row fails as not measured. tests/cases/settle_rc.spice checks it against an RC step with a hand figure.
 
-benches/psrr.spice reads 3.3 to 9.9 dB at 1 MHz, where the loop's gain is near one, against the stretch limit of 30 dB. benches/noise.spice uses the sparse solver, since ngspice's noise analysis refuses KLU. At hbt_wcs_res_bcs its operating point spent more than 17 minutes in gmin stepping on one netlist, so every node has 1e15 Ohm to ground.
+benches/psrr.spice reads 3.3 to 9.9 dB at 1 MHz, where the loop's gain is near one, against the stretch limit of 30 dB. It reads psrr_low_db at 10 Hz and psrr_db at 1 MHz from one sweep of a point a decade on one operating point, and prints neither when the sweep does not hold both frequencies. benches/noise.spice uses the sparse solver, since ngspice's noise analysis refuses KLU. It guesses the main nodes with .nodeset. A shunt of 1e15 Ohm on every node, which once spared its gmin stepping at hbt_wcs_res_bcs, held it for 30 minutes at ff_hot on an extracted netlist once signoff skipped the first Newton solve, while without it every corner solved in at most 3 minutes, so the bench has none.
 
 ## The trim
 
@@ -299,9 +310,10 @@ The trim removes the PTAT tilt of the crossing corners and of mismatch together,
 
 benches/tc_trim.sp runs in one ngspice run for each sample.
 
-- An operating point at the default code gives the first guess of the code from the design point's LSB.
-- A second operating point, by alterparam and reset, gives the slope. The search ends once the nearest code by that slope is one of the two points, and after four operating points in all.
-- Two sweeps from 27 C, to 125 C and to -40 C, of eight steps each, run at the chosen code and then at the default code.
+- A sweep from 27 C to 125 C in eight steps at the default code gives the first guess of the code from its operating point at 27 C and the design point's LSB.
+- A second such sweep, by alterparam and reset, gives the slope. The search ends once the nearest code by that slope is one of the two points, and after four operating points in all.
+- A sweep from 27 C to -40 C in four steps runs at the chosen code and then at the default code.
+- benches/guard.inc checks the count of points of every sweep and the bend between neighbours, within 5 mV for the sweeps to 125 C and 2 mV for those to -40 C.
 - It prints tc_ppm, trim_code and tc_default_ppm. A target past the trim range, a failed operating point or sweep, and a search that does not confirm a code each end the run with an error line, so the row fails.
 
 Every operating point and sweep starts at 27 C. A fresh operating point at -40 C found a wrong state for one mismatch sample at hbt_wcs_res_bcs, and one at 125 C did not converge for another.
