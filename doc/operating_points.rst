@@ -162,7 +162,8 @@ figures stand nowhere else.
 The shunt at every condition
 ----------------------------
 
-We ran the whole spec group three times on one extraction, each with
+We ran the whole spec group three times on one extraction of this machine's
+working tree, each with
 ``noopiter gminfactor=3`` and the decks of this change before its guards and
 its cuts in psrr and tc_trim, outside CI. Each run held all 294 simulations of
 op, tc, line, loop, step, startup, psrr, noise, tc_trim and the cell bench at
@@ -184,17 +185,67 @@ had failed.
      - 0
      - SIGNOFF OPEN on pm, settle_on and settle_off alone, 2226 s on six cores
    * - 1e12 Ohm
-     - SHUNT12_WRONG
-     - SHUNT12_FALLBACK
-     - SHUNT12_NOTES
+     - 6
+     - 6
+     - The same six runs, tc and line at ff_hot and four ops at ff_hot and
+       at hbt_bcs_res_wcs with 2.7 V, failed through every fallback, so tc,
+       line, idd and vce had no value. The solved runs moved by up to 0.06 ppm/C in tc_mc
    * - 1e14 Ohm
-     - SHUNT14_WRONG
-     - SHUNT14_FALLBACK
-     - SHUNT14_NOTES
+     - 7 in the first 284
+     - 8 in the first 284
+     - We stopped it in tc_trim. Five ops at ff_hot, ss_cold and ss_hot,
+       line at ff_hot and tc at hbt_wcs_res_bcs failed through every
+       fallback, and line at ss_cold solved through it
 
 signoff/bgr.toml therefore gives no shunt. Without one, every run found its
 operating point by gmin stepping, most after dynamic gmin stepping had failed
-and true gmin stepping took over.
+and true gmin stepping took over. The shunt also loads the circuit. With 1e12
+Ohm the solved runs of tc_mc moved by up to 0.06 ppm/C against the run without
+one.
+
+The clean clone's extraction
+----------------------------
+
+The ``.ci/run`` of the change on a clean clone, named in the README's CI
+section, extracted the same GDS, but for its time stamps, to a netlist with
+other piece names and another order. On that netlist one run of the spec group
+found no figure and four more went through the transient fallback.
+
+- The line sweep at hbt_wcs_res_bcs lost its operating point at 3.45 V
+  through every fallback. bgr:spec:line stands in signoff/pending for it.
+- The loop bench's operating point at hbt_bcs_res_wcs with no load, at 0, 22
+  and 100 pF, came through the transient fallback. At 100 pF it read pm
+  48.2 degrees against 53.8 on the first netlist, while at tt the two
+  netlists agree within 0.002 degrees. A solution of the fallback can thus
+  differ from the one that gmin stepping finds, and no guard of the loop
+  bench sees it. pm stands in signoff/pending on its misses at other
+  conditions.
+
+We tried three changes of the line bench on that run's netlist, each outside
+CI on one core, and checked the one that solved its failing corner at all six
+corners of both netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Line bench
+     - Result
+   * - ``itl2=200``, 50 mV steps
+     - lost the sweep at 3.45 V at hbt_wcs_res_bcs again
+   * - sweep from 3.6 V down to 2.7 V
+     - solved hbt_wcs_res_bcs in 20 s with 2.241 mV, not run at the other
+       corners
+   * - 25 mV steps
+     - solved hbt_wcs_res_bcs with 2.242 mV and the other eleven runs of both
+       netlists but ss_cold on the clean clone's, where the transient fallback
+       reached a wrong state and the guard fired on a bend of 32.7 mV
+   * - five operating points from 2.7 to 3.6 V
+     - the first, at 2.7 V after an ``alter`` of the supply, failed through
+       every fallback
+
+The bench keeps its 50 mV steps, which solve five of six corners on the clean
+clone's netlist and all six on the first.
 
 The check of the solve
 ----------------------
