@@ -414,8 +414,10 @@ review of the changed plan followed.
      - The shunt chosen from runs at every condition, then vss straps, then
        nodesets for runs that still fail.
      - The three whole runs of doc/operating_points.rst, The shunt at every
-       condition. No run was left unsolved without a shunt, so the straps
-       and nodesets were not needed.
+       condition, chose no shunt. A clean clone's extraction lost the line
+       sweep at hbt_wcs_res_bcs, with three changes of the bench recorded
+       there. The straps and the nodesets are not tried yet, and
+       bgr:spec:line stands in signoff/pending.
    * - 33
      - The selft = 0 nodeset route is slow.
      - A later technique, tried only for a run whose plain solve fails.
@@ -429,8 +431,9 @@ review of the changed plan followed.
      - A pending row for one condition hides the rest of its row.
      - Every condition solves, and a row that stood for a solve leaves the
        list.
-     - vout, vout_mc, tc, line, idd and vce are met at every condition in
-       the whole run without a shunt and leave signoff/pending.
+     - vout, vout_mc, tc, idd and vce are met at every condition on both
+       extractions and leave signoff/pending. line stays, for its one lost
+       sweep, and its other five corners meet (README, After extraction).
    * - 36
      - The nodeset route would slow every run of its bench.
      - Nodesets only for a run whose plain solve fails.

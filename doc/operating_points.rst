@@ -163,8 +163,7 @@ The shunt at every condition
 ----------------------------
 
 We ran the whole spec group three times on one extraction of this machine's
-working tree, each with
-``noopiter gminfactor=3`` and the decks of this change before its guards and
+working tree, each with ``noopiter gminfactor=3`` and the decks of this change before its guards and
 its cuts in psrr and tc_trim, outside CI. Each run held all 294 simulations of
 op, tc, line, loop, step, startup, psrr, noise, tc_trim and the cell bench at
 every corner, condition and sample. The three runs extracted the same netlist
@@ -214,16 +213,16 @@ found no figure and four more went through the transient fallback.
 - The line sweep at hbt_wcs_res_bcs lost its operating point at 3.45 V
   through every fallback. bgr:spec:line stands in signoff/pending for it.
 - The loop bench's operating point at hbt_bcs_res_wcs with no load, at 0, 22
-  and 100 pF, came through the transient fallback. At 100 pF it read pm
-  48.2 degrees against 53.8 on the first netlist, while at tt the two
-  netlists agree within 0.002 degrees. A solution of the fallback can thus
+  and 100 pF, came through the transient fallback. They read pm 69.9, 63.4
+  and 48.2 degrees against 69.3, 60.2 and 53.8 on the working tree's
+  netlist, while at tt the two netlists agree within 0.002 degrees. A solution of the fallback can thus
   differ from the one that gmin stepping finds, and no guard of the loop
   bench sees it. pm stands in signoff/pending on its misses at other
   conditions.
 
-We tried three changes of the line bench on that run's netlist, each outside
-CI on one core, and checked the one that solved its failing corner at all six
-corners of both netlists.
+We tried four changes of the line bench on that run's netlist, each outside
+CI on one core, and ran the one with finer steps at all six corners of both
+netlists.
 
 .. list-table::
    :header-rows: 1
@@ -237,15 +236,15 @@ corners of both netlists.
      - solved hbt_wcs_res_bcs in 20 s with 2.241 mV, not run at the other
        corners
    * - 25 mV steps
-     - solved hbt_wcs_res_bcs with 2.242 mV and the other eleven runs of both
-       netlists but ss_cold on the clean clone's, where the transient fallback
-       reached a wrong state and the guard fired on a bend of 32.7 mV
+     - solved 11 of the 12 runs, hbt_wcs_res_bcs among them with 2.242 mV.
+       At ss_cold on the clean clone's netlist the transient fallback reached
+       a wrong state and the guard fired on a bend of 32.7 mV
    * - five operating points from 2.7 to 3.6 V
      - the first, at 2.7 V after an ``alter`` of the supply, failed through
        every fallback
 
 The bench keeps its 50 mV steps, which solve five of six corners on the clean
-clone's netlist and all six on the first.
+clone's netlist and all six on the working tree's.
 
 The check of the solve
 ----------------------
@@ -315,8 +314,10 @@ Straps and nodesets
 -------------------
 
 The plan's second and third techniques are for runs that the shunt leaves
-unsolved. No run is left, so the layout keeps its vss straps and no bench
-carries nodesets. The extracted bgr still holds 35 pieces of vss below 1 Ohm,
+unsolved. On the working tree's extraction none is left. On the clean clone's
+the line sweep at hbt_wcs_res_bcs is (The clean clone's extraction, above), and
+neither technique has been tried on it yet, so the layout keeps its vss straps
+and no bench carries nodesets. The extracted bgr still holds 35 pieces of vss below 1 Ohm,
 24 of them 2 mOhm each along one strap, beside 254 substrate pieces of 1e14
 Ohm or more.
 

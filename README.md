@@ -168,7 +168,7 @@ MP stands first in its row and the pull-down's output first in its own, so that 
 
 ### After extraction
 
-signoff extracts bgr_core and bgr with wire resistance (parasitics = "rc"), and every row is judged on those netlists. The figures below are from the `.ci/run` named under CI, which ended SIGNOFF OPEN on pm, settle_on and settle_off alone.
+signoff extracts bgr_core and bgr with wire resistance (parasitics = "rc"), and every row is judged on those netlists. The figures below are from the `.ci/run` of cd66756 on a clean clone, named under CI, whose spec group missed pm, settle_on and settle_off and lost the line sweep at one corner.
 
 | Cell | Area | drc, lvs, pex |
 |---|---|---|
@@ -188,17 +188,17 @@ ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks a
 | vout_mc | 1.755 to 1.845 V | 1.782 to 1.811 V |
 | tc | 40 ppm/C | at most 39.6 ppm/C at hbt_wcs_res_bcs |
 | tc_mc | 40 ppm/C | at most 35.2 ppm/C at sample 9 |
-| line | 3 mV | at most 2.24 mV at hbt_wcs_res_bcs |
+| line | 3 mV | at most 2.21 mV at ss_hot, no figure at hbt_wcs_res_bcs |
 | idd | 80 uA | at most 68.4 uA at ff_hot and 3.6 V |
 | vce | 1.5 V | at most 1.27 V |
-| pm | 50 deg | 43.8 deg at ss_cold, 0 pF and 200 uA, 9 of 54 miss |
+| pm | 50 deg | 43.8 deg at ss_cold, 0 pF and 200 uA, 10 of 54 miss |
 | settle_on | 1000 ns | 1487 ns at ss_hot and 0 pF, 17 of 18 miss |
 | settle_off | 1000 ns | 1879 ns at ss_cold and 100 pF, 11 of 18 miss |
-| startup | 50 us | at most 9.4 us |
-| startup_preset, the project's | 50 us | at most 16.0 us |
+| startup | 50 us | at most 9.3 us |
+| startup_preset, the project's | 50 us | at most 16.2 us |
 | tc_trim_mc, the project's | 40 ppm/C | at most 23.2 ppm/C at hbt_bcs_res_wcs sample 18 |
 
-Every one of the 294 simulations of the spec group found its operating point, none through ngspice's transient fallback. tc at hbt_wcs_res_bcs reads 39.6 ppm/C after extraction against 35.8 on the schematic, 0.4 ppm/C inside its limit. The stretch rows read as follows. psrr misses with 2.9 to 9.7 dB at 1 MHz. noise reads 33.7 to 53.2 uV. tc_3sigma misses with 41.3 ppm/C, and vout_3sigma meets with 1.771 V. tc_default_mc misses at 24 of 60 samples, up to 66.0 ppm/C.
+On that clone's extraction the line sweep at hbt_wcs_res_bcs lost its operating point at 3.45 V through every fallback, so bgr:spec:line stands in signoff/pending. Three loop runs at hbt_bcs_res_wcs with no load reached theirs only through ngspice's transient fallback, and at 100 pF that run read 48.2 deg against 53.8 on the working tree's extraction, where all 294 simulations solved by gmin stepping. doc/operating_points.rst, The clean clone's extraction, gives the attempts. tc at hbt_wcs_res_bcs reads 39.6 ppm/C after extraction against 35.8 on the schematic, 0.4 ppm/C inside its limit. The stretch rows read as follows. psrr misses with 2.9 to 9.7 dB at 1 MHz. noise reads 33.7 to 53.2 uV. tc_3sigma misses with 41.3 ppm/C, and vout_3sigma meets with 1.771 V. tc_default_mc misses at 24 of 60 samples, up to 66.0 ppm/C.
 
 The inner loop loses about 10 degrees at 0 pF and 200 uA against the schematic. Strapping the gate bar of MP and widening ng and ngp, which bgr joins at the pins, raised it by 0.4 degrees only. Runs of the extracted bgr_core at ss_cold with 0 pF and 200 uA, outside CI, point at the wiring capacitance rather than its resistance.
 
@@ -393,24 +393,24 @@ The kit's KLayout LVS deck removes devices whose terminals all sit on one net, o
 
 `.ci/run` installs what it uses, runs `make test`, runs the fit, the sizing and the relation checks, rebuilds the netlists and layouts from source, runs the array check, the netlist check and the kit's KLayout LVS, prints signoff/pending, runs `signoff run signoff/bgr.toml` whole and prints the cell report. It fails when any step fails.
 
-With the layouts, the spec group simulates the extracted netlists, and it no longer fits the 50 minutes of the plan. A whole `signoff run` of dc29d43 on this machine's cores spent the core-seconds below in the spec group, about 16,400 in all, which is more than two hours on two cores. The noise run at hbt_bcs_res_wcs alone took 1432 s. Each extracted run takes 3 to 6 times a schematic one, the noise bench uses the sparse solver, and the operating points at hbt_wcs_res_bcs spend minutes in gmin stepping.
+With the layouts, the spec group simulates the extracted netlists. The `.ci/run` of cd66756 on a clean clone with an empty HOME, on this machine's eight cores, took 4119 s (68.7 minutes) and failed only on the line sweep named under After extraction. Its 575 tests took 1028 s and the spec group 2761 s. For most of the run two other whole `signoff run`s of the shunt study shared the machine on three cores each, so its spec group ran well past eight runs at a time and its core-seconds below run high. The whole run without a shunt, of the same decks before the guards, on six cores beside only the guards' own tests, gives the other column.
 
-| Bench | Runs | Core-seconds | Longest run |
-|---|---|---|---|
-| tc_trim | 60 | 4858 | 146 s |
-| loop | 54 | 3699 | 582 s |
-| noise | 6 | 3978 | 1432 s |
-| startup | 12 | 1768 | 310 s |
-| tc | 36 | 790 | 48 s |
-| op | 84 | 602 | 19 s |
-| step | 18 | 371 | 27 s |
-| line | 6 | 164 | 61 s |
-| cell | 6 | 126 | 24 s |
-| psrr | 6 | 76 | 20 s |
+| Bench | Runs | Core-seconds, clean clone | Longest run | Core-seconds, without a shunt on six cores |
+|---|---|---|---|---|
+| tc_trim | 60 | 6530 | 211 s | 5106 |
+| startup | 12 | 4543 | 828 s | 2455 |
+| loop | 54 | 4512 | 386 s | 2057 |
+| tc | 36 | 2310 | 112 s | 1179 |
+| op | 84 | 1105 | 37 s | 560 |
+| step | 18 | 839 | 68 s | 507 |
+| noise | 6 | 609 | 148 s | 445 |
+| line | 6 | 379 | 99 s | 176 |
+| cell | 6 | 208 | 43 s | 150 |
+| psrr | 6 | 163 | 59 s | 102 |
 
-The tc bench now sweeps in 11 C steps and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
+The run on six cores spent 12,738 core-seconds in the spec group, 106 minutes on two cores before the 17 minutes of tests and the steps before sign-off, so CI on a machine with two cores would pass its hard limit of 120 minutes. That budget is an issue of its own. The tc bench sweeps from 27 C to 125 C in 12.25 C steps and to -40 C in 8.375 C steps, the trimmed bench's sweeps to -40 C take 16.75 C steps, and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
 
-The last CI time measured in full is that of commit 3057431, before the layouts, which took 1687 s under `taskset -c 0,1` with an empty HOME and no pip cache, with 1192 s in the spec group. The schematic figures in the sections above are that run's.
+Before the layouts, the CI run of commit 3057431 took 1687 s under `taskset -c 0,1` with an empty HOME and no pip cache, with 1192 s in the spec group. The schematic figures in the sections above are that run's.
 
 One run of each bench on one core took the times below. The DC benches were timed on commit 790e42b (`taskset -c 2`) and the others on commit 3057431 (`taskset -c 7`). The spec group of the CI run ran op 84 times, tc 36 times, line, psrr, noise and the cell bench 6 times each, loop 54 times, step 18 times, startup 12 times and tc_trim 60 times.
 
