@@ -221,8 +221,8 @@ found no figure and four more went through the transient fallback.
   conditions.
 
 We tried four changes of the line bench on that run's netlist, each outside
-CI on one core, and ran the one with finer steps at all six corners of both
-netlists.
+CI on one core, and ran the reversed sweep and the one with finer steps at all
+six corners of both netlists.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +233,9 @@ netlists.
    * - ``itl2=200``, 50 mV steps
      - lost the sweep at 3.45 V at hbt_wcs_res_bcs again
    * - sweep from 3.6 V down to 2.7 V
-     - solved hbt_wcs_res_bcs in 20 s with 2.241 mV, not run at the other
-       corners
+     - solved all six corners of the clean clone's netlist, hbt_wcs_res_bcs
+       in 15 s with 2.241 mV, and lost hbt_bcs_res_wcs and ss_hot on the
+       working tree's
    * - 25 mV steps
      - solved 11 of the 12 runs, hbt_wcs_res_bcs among them with 2.242 mV.
        At ss_cold on the clean clone's netlist the transient fallback reached
