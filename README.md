@@ -168,7 +168,7 @@ MP stands first in its row and the pull-down's output first in its own, so that 
 
 ### After extraction
 
-signoff extracts bgr_core and bgr with wire resistance (parasitics = "rc"), and every row is judged on those netlists. The figures below are from the `.ci/run` of cd66756 on a clean clone, named under CI, whose spec group missed pm, settle_on and settle_off and lost the line sweep at one corner.
+signoff extracts bgr_core and bgr with wire resistance (parasitics = "rc"), and every row is judged on those netlists. The figures below are from the `.ci/run` of cd66756 on a clean clone, named under CI, whose spec group missed pm, settle_on and settle_off and lost the line sweep at one corner. The `.ci/run` of cb18a6f extracted the same netlist byte for byte and printed the same rows.
 
 | Cell | Area | drc, lvs, pex |
 |---|---|---|
@@ -393,20 +393,20 @@ The kit's KLayout LVS deck removes devices whose terminals all sit on one net, o
 
 `.ci/run` installs what it uses, runs `make test`, runs the fit, the sizing and the relation checks, rebuilds the netlists and layouts from source, runs the array check, the netlist check and the kit's KLayout LVS, prints signoff/pending, runs `signoff run signoff/bgr.toml` whole and prints the cell report. It fails when any step fails.
 
-With the layouts, the spec group simulates the extracted netlists. The `.ci/run` of cd66756 on a clean clone with an empty HOME, on this machine's eight cores, took 4119 s (68.7 minutes) and failed only on the line sweep named under After extraction. Its 575 tests took 1028 s and the spec group 2761 s. For most of the run two other whole `signoff run`s of the shunt study shared the machine on three cores each, so its spec group ran well past eight runs at a time and its core-seconds below run high. The whole run without a shunt, of the same decks before the guards, on six cores beside only the guards' own tests, gives the other column.
+With the layouts, the spec group simulates the extracted netlists. The `.ci/run` of cb18a6f on a clean clone with an empty HOME, on this machine's eight cores, was green in 3330 s (55.5 minutes) and ended SIGNOFF OPEN on line, pm, settle_on and settle_off. Its 575 tests took 1179 s and the spec group 1855 s, with only a dozen single line runs beside it. The `.ci/run` of cd66756 before it took 4119 s beside two other whole runs and failed on the line sweep alone. The whole run without a shunt, of the same decks before the guards, on six cores, gives the other column.
 
 | Bench | Runs | Core-seconds, clean clone | Longest run | Core-seconds, without a shunt on six cores |
 |---|---|---|---|---|
-| tc_trim | 60 | 6530 | 211 s | 5106 |
-| startup | 12 | 4543 | 828 s | 2455 |
-| loop | 54 | 4512 | 386 s | 2057 |
-| tc | 36 | 2310 | 112 s | 1179 |
-| op | 84 | 1105 | 37 s | 560 |
-| step | 18 | 839 | 68 s | 507 |
-| noise | 6 | 609 | 148 s | 445 |
-| line | 6 | 379 | 99 s | 176 |
-| cell | 6 | 208 | 43 s | 150 |
-| psrr | 6 | 163 | 59 s | 102 |
+| tc_trim | 60 | 4702 | 135 s | 5106 |
+| loop | 54 | 2906 | 252 s | 2057 |
+| startup | 12 | 2764 | 502 s | 2455 |
+| tc | 36 | 1503 | 84 s | 1179 |
+| op | 84 | 741 | 24 s | 560 |
+| step | 18 | 564 | 46 s | 507 |
+| noise | 6 | 355 | 74 s | 445 |
+| line | 6 | 226 | 61 s | 176 |
+| cell | 6 | 156 | 30 s | 150 |
+| psrr | 6 | 62 | 19 s | 102 |
 
 The run on six cores spent 12,738 core-seconds in the spec group, 106 minutes on two cores before the 17 minutes of tests and the steps before sign-off, so CI on a machine with two cores would pass its hard limit of 120 minutes. That budget is an issue of its own. The tc bench sweeps from 27 C to 125 C in 12.25 C steps and to -40 C in 8.375 C steps, the trimmed bench's sweeps to -40 C take 16.75 C steps, and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
 
