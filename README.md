@@ -408,7 +408,7 @@ With the layouts, the spec group simulates the extracted netlists. The `.ci/run`
 | cell | 6 | 156 | 30 s | 150 |
 | psrr | 6 | 62 | 19 s | 102 |
 
-The run on six cores spent 12,738 core-seconds in the spec group, 106 minutes on two cores before the 17 minutes of tests and the steps before sign-off, so CI on a machine with two cores would pass its hard limit of 120 minutes. That budget is an issue of its own. The tc bench sweeps from 27 C to 125 C in 12.25 C steps and to -40 C in 8.375 C steps, the trimmed bench's sweeps to -40 C take 16.75 C steps, and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
+The run on six cores spent 12,738 core-seconds in the spec group, 106 minutes on two cores before the 17 to 20 minutes of tests and the steps before sign-off, so CI on a machine with two cores would pass its hard limit of 120 minutes. That budget is an issue of its own. The tc bench sweeps from 27 C to 125 C in 12.25 C steps and to -40 C in 8.375 C steps, the trimmed bench's sweeps to -40 C take 16.75 C steps, and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
 
 Before the layouts, the CI run of commit 3057431 took 1687 s under `taskset -c 0,1` with an empty HOME and no pip cache, with 1192 s in the spec group. The schematic figures in the sections above are that run's.
 
