@@ -7,7 +7,10 @@
 * difference of three neighbours, in the wave's unit, or 0 for none), guard_end
 * (the last value of the scale vector guard_scale that it asked for, or 0 for
 * none) and the variable guard_name, and includes these lines. Figures are
-* printed only while guard_failures stays 0.
+* printed only while guard_failures stays 0. A bench that reads each level of
+* a stepped transient twice also sets the variable guard_settle, guard_early
+* (the levels read earlier in each step) and guard_drift (the bound on their
+* change).
 
 * COUNT
 let guard_fault = 0
@@ -46,6 +49,18 @@ if (guard_fault eq 0) & (guard_end gt 0)
     echo "Error: guard $guard_name ends at $&guard_reached, $&guard_short ppm short of $&guard_end"
     let guard_fault = 1
   end
+end
+
+* SETTLE
+if $?guard_settle
+  if guard_fault eq 0
+    let guard_moved = vecmax(abs(guard_wave - guard_early))
+    if guard_moved gt guard_drift
+      echo "Error: guard $guard_name moves by $&guard_moved within a step, past $&guard_drift"
+      let guard_fault = 1
+    end
+  end
+  unset guard_settle
 end
 
 let guard_failures = guard_failures + guard_fault

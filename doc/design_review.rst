@@ -414,10 +414,12 @@ review of the changed plan followed.
      - The shunt chosen from runs at every condition, then vss straps, then
        nodesets for runs that still fail.
      - The three whole runs of doc/operating_points.rst, The shunt at every
-       condition, chose no shunt. A clean clone's extraction lost the line
-       sweep at hbt_wcs_res_bcs, with three changes of the bench recorded
-       there. The straps and the nodesets are not tried yet, and
-       bgr:spec:line stands in signoff/pending.
+       condition, chose no shunt. The pieces below 10 mOhm are the guard
+       ring's diffusion, which the kit's Magic deck gives no resistance, and
+       a ring of taps that removed them still lost the line sweep, so the
+       ring stays closed. The line bench holds its supply levels in a
+       transient, which solved all 36 runs of six netlist orders (The order
+       of the netlist, The line bench by held steps).
    * - 33
      - The selft = 0 nodeset route is slow.
      - A later technique, tried only for a run whose plain solve fails.
@@ -432,8 +434,8 @@ review of the changed plan followed.
      - Every condition solves, and a row that stood for a solve leaves the
        list.
      - vout, vout_mc, tc, idd and vce are met at every condition on both
-       extractions and leave signoff/pending. line stays, for its one lost
-       sweep, and its other five corners meet (README, After extraction).
+       extractions and leave signoff/pending. line leaves it with the held
+       steps, met at all six corners (README, After extraction).
    * - 36
      - The nodeset route would slow every run of its bench.
      - Nodesets only for a run whose plain solve fails.

@@ -4,9 +4,11 @@ Operating points after extraction
 signoff runs every bench with ``noopiter gminfactor=3`` and no shunt. Each
 operating point skips ngspice's first Newton solve and goes straight to gmin
 stepping, which moves gmin by a factor of 3 a step in place of 10. The tc bench
-sweeps outward from its operating point at 27 C. The kit's model stays as it
-is, with self-heating on (selft = 1). Every analysis of the benches passes
-benches/guard.inc before its figures print (README, Guarded analyses).
+sweeps outward from its operating point at 27 C. The line bench steps its
+supply in a transient in place of a DC sweep (The line bench by held steps,
+below). The kit's model stays as it is, with self-heating on (selft = 1).
+Every analysis of the benches passes benches/guard.inc before its figures
+print (README, Guarded analyses).
 
 Several runs below are of earlier submissions that did not land, so their
 commits are not on main. Each such run used the extracted netlists and the
@@ -244,8 +246,113 @@ six corners of both netlists.
      - the first, at 2.7 V after an ``alter`` of the supply, failed through
        every fallback
 
-The bench keeps its 50 mV steps, which solve five of six corners on the clean
-clone's netlist and all six on the working tree's.
+Neither change solved every corner of both netlists, and the bench moved to
+held supply steps, below.
+
+The order of the netlist
+------------------------
+
+The CI run of bf9706f extracted a third netlist, on which the line sweep
+solved at all six corners, so the pending row that stood for the lost sweep
+failed that run. Magic writes the pieces of a net in another order on every
+run, and signoff sorts only the capacitors, so every extraction hands ngspice
+the same circuit in another order. To see how much the order decides, we
+shuffled the element lines of the clean clone's netlist with fixed seeds
+(1 to 4) and ran the 50 mV sweep of bf9706f on each order, outside signoff with
+its header and ``.spiceinit``, eight runs at a time on this machine's eight
+cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 46
+
+   * - Netlist
+     - Runs solved
+     - Notes
+   * - as extracted, four orders, at ff_hot, hbt_wcs_res_bcs and ss_hot
+     - 11 of 12
+     - ss_hot lost at 3.45 V in one order. Every run restarted cold three or
+       four times inside the sweep, and took 59 to 86 s. The solved figures
+       of one corner spread by up to 1 uV between orders
+   * - the 26 pieces below 10 mOhm merged, as extracted and in four orders
+     - 13 of 13
+     - no cold restart inside a sweep, 7 to 54 s, spread below 0.1 uV
+   * - as extracted, 10 mV steps, two orders, all six corners
+     - not finished
+     - hbt_wcs_res_bcs lost at 3.14 V in both orders, and up to ten cold
+       restarts a run elsewhere, so we stopped it
+
+The tc bench of bf9706f on the same netlist in the four shuffled orders solved
+all 24 runs, with at most one cold restart inside a sweep, and tc_ppm moved by
+at most 0.008 ppm/C between orders at each corner.
+
+A sweep restarts cold when the Newton solve from the last point fails. ngspice
+then steps gmin from zero, which can land in another state or fail, as at
+ss_cold with 25 mV steps above. The restarts follow the pieces below 10 mOhm,
+whatever the step, and the order then decides which restart fails.
+
+The line bench by held steps
+----------------------------
+
+The line bench now holds its supply at the 19 levels of 2.7 to 3.6 V in one
+transient, 1 us to each step of 50 mV and 49 us at each level, and reads vout
+2 us before the end of each hold and 20 us earlier. The transient starts from
+the operating point at 2.7 V, which every sweep above solved, and where a
+Newton solve fails it shortens its time step and keeps its state.
+
+- A guard of the transient checks its end time, and the guard of the levels
+  checks their count and their bend (0.3 mV, as for the sweep).
+- The settle guard fails a run whose levels move by more than 30 uV over the
+  last 20 us of their hold. The mirror's gate behind 1 MOhm of rhigh settles
+  with a time constant of about 5 us on the schematic, where the levels move
+  by 0.7 uV there. After extraction they move by up to 13.9 uV.
+
+On the same netlist in the same five orders, and on the working tree's netlist
+of the shunt runs, all 36 runs solved with no restart after the first
+operating point. They took 61 to 141 s each, eight at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 22 24
+
+   * - Corner
+     - line_mv over six netlists
+     - Spread
+     - Largest settle_uv
+   * - ff_hot
+     - 1.9646 to 1.9679 mV
+     - 3.3 uV
+     - 8.3 uV
+   * - hbt_bcs_res_wcs
+     - 1.1392 to 1.1491 mV
+     - 9.8 uV
+     - 11.4 uV
+   * - hbt_wcs_res_bcs
+     - 2.2376 to 2.2449 mV
+     - 7.3 uV
+     - 7.6 uV
+   * - ss_cold
+     - 1.1663 to 1.1719 mV
+     - 5.6 uV
+     - 13.9 uV
+   * - ss_hot
+     - 2.2061 to 2.2120 mV
+     - 5.9 uV
+     - 8.2 uV
+   * - tt
+     - 1.3814 to 1.3824 mV
+     - 1.0 uV
+     - 11.4 uV
+
+The spread between orders of one netlist, at most 10 uV, is a third of a
+percent of the row's 3 mV. On the clean clone's netlist the steps read within
+5 uV of the sweep's figures where the sweep solved (1.3820 against 1.3774 mV
+at tt, 2.2395 against 2.2412 mV at hbt_wcs_res_bcs on the merged copy).
+
+On the schematic at tt both analyses solve, and tests/test_benches.py holds
+the steps to a DC sweep of tests/cases/line_sweep.spice. The steps read
+1.374947 mV, 1.793249 V at 2.7 V and 1.794624 V at 3.6 V, and the sweep
+1.375326 mV, 1.793249 V and 1.794624 V.
 
 The check of the solve
 ----------------------
@@ -311,16 +418,29 @@ Every point lies within 0.1 mV of the sweep's. The merged copy solves two to
 three times faster than the netlist as extracted, which is the review's
 finding of its ill-conditioning, but it reaches the same vout.
 
-Straps and nodesets
--------------------
+The vss pieces and nodesets
+---------------------------
 
-The plan's second and third techniques are for runs that the shunt leaves
-unsolved. On the working tree's extraction none is left. On the clean clone's
-the line sweep at hbt_wcs_res_bcs is (The clean clone's extraction, above), and
-neither technique has been tried on it yet, so the layout keeps its vss straps
-and no bench carries nodesets. The extracted bgr still holds 35 pieces of vss below 1 Ohm,
-24 of them 2 mOhm each along one strap, beside 254 substrate pieces of 1e14
-Ohm or more.
+The plan's second technique draws the vss straps so that extraction leaves no
+piece below 1 Ohm. The 24 pieces of 2 mOhm are not straps. They lie along the
+bottom and top of bgr_cell's guard ring, at y = 76.5 and 233 um, between the
+points where the dummies' Metal1 ties meet it. The kit's Magic deck gives
+diffusion no sheet resistance, so a closed ring of Activ contacted along its
+length extracts as pieces of 0.5 mOhm. The other pieces below 1 Ohm, of 0.16
+to 0.99 Ohm, are Metal3 straps and the ring's Metal1.
+
+We drew the ring once as taps of 3 um under a closed Metal1 ring, each tap one
+row of contacts, as a trial outside the project. Extraction then left no vss
+piece below 10 mOhm, and DRC and LVS passed. The 50 mV sweep on that netlist
+still lost ss_hot at 2.9 V in all five orders, and reached a wrong state at
+hbt_bcs_res_wcs in one, while 10 mV steps from 2.7 to 2.95 V passed 2.9 V at
+ss_hot in one order. The taps also break
+the closed ptap ring that the architecture asks for and the array check
+holds, so the ring stays closed.
+
+The third technique carries nodesets into a run that fails. A nodeset helps
+only the first operating point of an analysis, which every run above solved,
+and not a sweep's later points, so we did not build it.
 
 The check of the technique
 --------------------------

@@ -15,8 +15,6 @@ TRIM_BENCH = ROOT / "benches" / "tc_trim.sp"
 PARAMETERS = ROOT / "designs" / "bgr_trim.spice"
 # The line of benches/tc_trim.sp that reads the parameters
 INCLUDE = ".include ../designs/bgr_trim.spice"
-# The line that guards its sweeps, which a copy elsewhere reads from benches/
-GUARD_INCLUDE = ".include guard.inc"
 CORNER = "tt"
 LAST_CODE = 31
 TEMPS_C = np.arange(-40, 126, 5)
@@ -195,9 +193,9 @@ def trimmed_deck(folder, parameters_path, cells=ROOT / "cells"):
         raise TargetError(f"{TRIM_BENCH.name}: expected one line {INCLUDE!r}")
     text = text.replace(INCLUDE, f".include {Path(parameters_path).resolve().as_posix()}")
     text = text.replace("../cells/", f"{Path(cells).resolve().as_posix()}/")
-    text = text.replace(GUARD_INCLUDE, f".include {GUARD.as_posix()}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(GUARD, folder)
     deck = folder / TRIM_BENCH.name
     deck.write_text(text)
     return deck

@@ -40,7 +40,7 @@ def tc(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def line(tmp_path_factory):
-    return run("line", ["line_mv", "vout_low", "vout_high"], tmp_path_factory.mktemp("line"))
+    return run("line", ["line_mv", "vout_low", "vout_high", "settle_uv"], tmp_path_factory.mktemp("line"))
 
 
 # OP
@@ -88,6 +88,17 @@ def test_line_ends_match_two_operating_points(line, tmp_path):
     # Never less than the span of the two points, to the 1 uV that two solves agree to
     assert line["line_mv"] >= 1e3 * abs(high - low) - 1e-3
     assert line["line_mv"] == pytest.approx(1e3 * abs(high - low), rel=0.1)
+
+
+def test_line_steps_match_a_dc_sweep(line, tmp_path):
+    # On the schematic the DC sweep solves, and the held steps must read what it reads
+    sweep = spice.run(ROOT / "tests" / "cases" / "line_sweep.spice", tmp_path / "sweep",
+                      ["sweep_points", "sweep_mv", "sweep_low", "sweep_high"], corner="tt")
+    assert sweep["sweep_points"] == 19
+    assert line["line_mv"] == pytest.approx(sweep["sweep_mv"], abs=5e-3)
+    assert line["vout_low"] == pytest.approx(sweep["sweep_low"], abs=5e-6)
+    assert line["vout_high"] == pytest.approx(sweep["sweep_high"], abs=5e-6)
+    assert 0 <= line["settle_uv"] < 10
 
 
 # STRAIGHT TO GMIN STEPPING

@@ -19,6 +19,9 @@ BOUNDS = dict(re.findall(r"(?m)^let (cold|hot)_bend = (\S+)$", TC.read_text()))
 BENDS = [float(BOUNDS["cold"]), float(BOUNDS["hot"])]
 BEND = BENDS[0]
 RUN_S = 2e-6
+# The line bench's bound on a level's change within its step
+DRIFT = float(re.search(r"(?m)^let guard_drift = (\S+)$", (ROOT / "benches" / "line.spice").read_text())[1])
+LAST_LEVEL_V = 0.6
 
 # CASES
 # Each case holds one analysis and its guard. The sweep is a curve of
@@ -27,10 +30,12 @@ FLAT = {"slope": 0, "bow": 0, "jump": 0, "jump_at": ROOM_C + 4 * STEP_C, "fail_a
         "bend": BEND}
 RUN = {"fail_after": 1, "end": RUN_S, "asked": RUN_S}
 SOLVED = {"fail": 0}
+STEPS = {"drift": 0, "drift_at": 0, "bound": DRIFT}
 CASE = {
     "guard_sweep": ("vout_last", FLAT),
     "guard_tran": ("vout_end", RUN),
     "guard_op": ("vout", SOLVED),
+    "guard_steps": ("level_last", STEPS),
 }
 
 
@@ -70,6 +75,7 @@ COUNT = "$guard_name holds $&guard_count points, not $&guard_points"
 FEW = "$guard_name holds $&guard_count points"
 BENT = "$guard_name bends by $&guard_worst between neighbours, past $&guard_bend"
 SHORT = "$guard_name ends at $&guard_reached, $&guard_short ppm short of $&guard_end"
+MOVED = "$guard_name moves by $&guard_moved within a step, past $&guard_drift"
 
 JUMP_V = 5e-3
 PAST_END = RUN_S * (1 + 2e-6)
@@ -86,6 +92,10 @@ FAILING = [
      ["tran", RUN_S, 1e6 * (1 - RUN_S / PAST_END), PAST_END]),
     ("transient with no point", "guard_tran", {"fail_after": 0}, FEW, ["tran", 0]),
     ("error line", "guard_op", {"fail": 1}, COUNT, ["op", 0, 1]),
+    # The worst level is found wherever it stands and whichever way it moved
+    *[(f"drift just past the bound at level {level}", "guard_steps",
+       {"drift": sign * 1.01 * DRIFT, "drift_at": level}, MOVED, ["steps", 1.01 * DRIFT, DRIFT])
+      for level, sign in ((0, 1), (2, -1))],
 ]
 
 
@@ -121,6 +131,7 @@ PASSING = [
     ("exactly the count", "guard_sweep", {}, START_V),
     ("end exactly at the time", "guard_tran", {}, START_V),
     ("solved operating point", "guard_op", {}, START_V),
+    ("drift just inside the bound", "guard_steps", {"drift": 0.99 * DRIFT, "drift_at": 1}, LAST_LEVEL_V),
 ]
 
 
