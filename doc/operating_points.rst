@@ -349,6 +349,10 @@ percent of the row's 3 mV. On the clean clone's netlist the steps read within
 5 uV of the sweep's figures where the sweep solved (1.3820 against 1.3774 mV
 at tt, 2.2395 against 2.2412 mV at hbt_wcs_res_bcs on the merged copy).
 
+The ``.ci/run`` of 26945fd on a clean clone extracted the clean clone's netlist
+above byte for byte and solved the bench at all six corners, at most 2.239 mV
+at hbt_wcs_res_bcs, in 456 core-seconds.
+
 On the schematic at tt both analyses solve, and tests/test_benches.py holds
 the steps to a DC sweep of tests/cases/line_sweep.spice. The steps read
 1.374947 mV, 1.793249 V at 2.7 V and 1.794624 V at 3.6 V, and the sweep

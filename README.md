@@ -169,7 +169,7 @@ MP stands first in its row and the pull-down's output first in its own, so that 
 
 ### After extraction
 
-signoff extracts bgr_core and bgr with wire resistance (parasitics = "rc"), and every row is judged on those netlists. The figures below are from a whole `signoff run` of the tree of the held line steps on six cores, outside CI, whose spec group missed pm, settle_on and settle_off alone. Magic writes the pieces of each net in another order on each clean clone. Between six orders of one netlist, line moved by at most 10 uV and tc by at most 0.008 ppm/C at each corner (doc/operating_points.rst, The order of the netlist).
+signoff extracts bgr_core and bgr with wire resistance (parasitics = "rc"), and every row is judged on those netlists. The figures below are from a whole `signoff run` of 26945fd on six cores, outside CI, whose spec group missed pm, settle_on and settle_off alone. The `.ci/run` of 26945fd on a clean clone, named under CI, extracted another netlist and met the same rows, with line at most 2.24 mV and pm missing at 10 of 54 conditions. Magic writes the pieces of each net in another order on each clean clone. Between six orders of one netlist, line moved by at most 10 uV and tc by at most 0.008 ppm/C at each corner (doc/operating_points.rst, The order of the netlist).
 
 | Cell | Area | drc, lvs, pex |
 |---|---|---|
@@ -199,7 +199,7 @@ ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks a
 | startup_preset, the project's | 50 us | at most 16.0 us |
 | tc_trim_mc, the project's | 40 ppm/C | at most 23.2 ppm/C at hbt_bcs_res_wcs sample 18 |
 
-The line levels settle within 11.4 uV over the last 20 us of their holds, inside the guard's 30 uV. On the clean clone's extraction of bf9706f three loop runs at hbt_bcs_res_wcs with no load reached their operating point only through ngspice's transient fallback, and at 100 pF that run read 48.2 deg against 53.8 on the working tree's extraction, where no run of the spec group needed the fallback. doc/operating_points.rst, The clean clone's extraction, gives the attempts. tc at hbt_wcs_res_bcs reads 39.6 ppm/C after extraction against 35.8 on the schematic, 0.4 ppm/C inside its limit. The stretch rows read as follows. psrr misses with 2.9 to 9.7 dB at 1 MHz. noise reads 33.7 to 53.2 uV. tc_3sigma misses with 41.3 ppm/C, and vout_3sigma meets with 1.771 V. tc_default_mc misses at 24 of 60 samples, up to 66.0 ppm/C.
+The line levels settle within 11.4 uV over the last 20 us of their holds, inside the guard's 30 uV. On the clean clones' extraction, in the runs of bf9706f and 26945fd, three loop runs at hbt_bcs_res_wcs with no load reached their operating point only through ngspice's transient fallback, and at 100 pF that run read 48.2 deg against 53.8 on the working tree's extraction, where no run of the spec group needed the fallback. doc/operating_points.rst, The clean clone's extraction, gives the attempts. tc at hbt_wcs_res_bcs reads 39.6 ppm/C after extraction against 35.8 on the schematic, 0.4 ppm/C inside its limit. The stretch rows read as follows. psrr misses with 2.9 to 9.7 dB at 1 MHz. noise reads 33.7 to 53.2 uV. tc_3sigma misses with 41.3 ppm/C, and vout_3sigma meets with 1.771 V. tc_default_mc misses at 24 of 60 samples, up to 66.0 ppm/C.
 
 The inner loop loses about 10 degrees at 0 pF and 200 uA against the schematic. Strapping the gate bar of MP and widening ng and ngp, which bgr joins at the pins, raised it by 0.4 degrees only. Runs of the extracted bgr_core at ss_cold with 0 pF and 200 uA, outside CI, point at the wiring capacitance rather than its resistance.
 
@@ -395,26 +395,26 @@ The kit's KLayout LVS deck removes devices whose terminals all sit on one net, o
 
 `.ci/run` installs what it uses, runs `make test`, runs the fit, the sizing and the relation checks, rebuilds the netlists and layouts from source, runs the array check, the netlist check and the kit's KLayout LVS, prints signoff/pending, runs `signoff run signoff/bgr.toml` whole and prints the cell report. It fails when any step fails.
 
-With the layouts, the spec group simulates the extracted netlists. The `.ci/run` of cb18a6f on a clean clone with an empty HOME, on this machine's eight cores, was green in 3330 s (55.5 minutes) and ended SIGNOFF OPEN on line, pm, settle_on and settle_off. Its 575 tests took 1179 s and the spec group 1855 s, with only a dozen single line runs beside it. The `.ci/run` of cd66756 before it took 4119 s beside two other whole runs and failed on the line sweep alone. The whole run without a shunt, of the same decks before the guards, on six cores, gives the other column.
+With the layouts, the spec group simulates the extracted netlists. The `.ci/run` of 26945fd on a clean clone with an empty HOME, on this machine's eight cores, was green in 3225 s (53.8 minutes) and ended SIGNOFF OPEN on pm, settle_on and settle_off. Its 579 tests took 993 s and the spec group 1952 s. The whole `signoff run` of the same tree outside CI, on six cores and beside other runs, gives the other column. The `.ci/run` of cb18a6f before it, with the line sweep, was green in 3330 s and lost the sweep at one corner under its pending row.
 
-| Bench | Runs | Core-seconds, clean clone | Longest run | Core-seconds, without a shunt on six cores |
+| Bench | Runs | Core-seconds, clean clone | Longest run | Core-seconds, six cores |
 |---|---|---|---|---|
-| tc_trim | 60 | 4702 | 135 s | 5106 |
-| loop | 54 | 2906 | 252 s | 2057 |
-| startup | 12 | 2764 | 502 s | 2455 |
-| tc | 36 | 1503 | 84 s | 1179 |
-| op | 84 | 741 | 24 s | 560 |
-| step | 18 | 564 | 46 s | 507 |
-| noise | 6 | 355 | 74 s | 445 |
-| line | 6 | 226 | 61 s | 176 |
-| cell | 6 | 156 | 30 s | 150 |
-| psrr | 6 | 62 | 19 s | 102 |
+| tc_trim | 60 | 5433 | 161 s | 5097 |
+| startup | 12 | 2856 | 616 s | 2649 |
+| loop | 54 | 2530 | 233 s | 2857 |
+| tc | 36 | 1531 | 79 s | 1966 |
+| op | 84 | 732 | 21 s | 982 |
+| step | 18 | 536 | 41 s | 452 |
+| line | 6 | 456 | 88 s | 700 |
+| noise | 6 | 406 | 95 s | 463 |
+| cell | 6 | 190 | 35 s | 168 |
+| psrr | 6 | 66 | 22 s | 61 |
 
-The run on six cores spent 12,738 core-seconds in the spec group, 106 minutes on two cores before the 17 to 20 minutes of tests and the steps before sign-off, so CI on a machine with two cores would pass its hard limit of 120 minutes. That budget is an issue of its own. The tc bench sweeps from 27 C to 125 C in 12.25 C steps and to -40 C in 8.375 C steps, the trimmed bench's sweeps to -40 C take 16.75 C steps, and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
+The clean clone's spec group spent 14,736 core-seconds, 123 minutes on two cores before the 17 minutes of tests and the steps before sign-off, so CI on a machine with two cores would pass its hard limit of 120 minutes. That budget is an issue of its own. The line bench's held steps cost 456 core-seconds against 226 for the sweep. The tc bench sweeps from 27 C to 125 C in 12.25 C steps and to -40 C in 8.375 C steps, the trimmed bench's sweeps to -40 C take 16.75 C steps, and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
 
 Before the layouts, the CI run of commit 3057431 took 1687 s under `taskset -c 0,1` with an empty HOME and no pip cache, with 1192 s in the spec group. The schematic figures in the sections above are that run's.
 
-One run of each bench on one core took the times below. The DC benches were timed on commit 790e42b (`taskset -c 2`), the line bench's held steps on the tree that brought them (`taskset -c 3`) and the others on commit 3057431 (`taskset -c 7`). The spec group of the CI run ran op 84 times, tc 36 times, line, psrr, noise and the cell bench 6 times each, loop 54 times, step 18 times, startup 12 times and tc_trim 60 times.
+One run of each bench on one core took the times below. The DC benches were timed on commit 790e42b (`taskset -c 2`), the line bench's held steps on commit 26945fd (`taskset -c 3`) and the others on commit 3057431 (`taskset -c 7`). The spec group of the CI run ran op 84 times, tc 36 times, line, psrr, noise and the cell bench 6 times each, loop 54 times, step 18 times, startup 12 times and tc_trim 60 times.
 
 | Bench | One run |
 |---|---|
