@@ -344,13 +344,13 @@ doc/operating_points.rst and of the README's sections After extraction and CI.
    * - 23
      - CI past its hard limit on two cores.
      - The solve first, then sweep points and transient lengths.
-     - Not met on two cores. The spec group of the run without a shunt
-       spent 12,738 core-seconds (README, CI). CI on two cores is an issue
-       of its own.
+     - Not met on two cores. The spec group of the clean clone's run of
+       26945fd spent 14,736 core-seconds (README, CI). CI on two cores is an
+       issue of its own.
    * - 24
      - A suspected second DC state.
      - A bench that counts the stable states, with a row of exactly one.
-     - Not built yet. bgr:spec:*states on the locked list stands for it.
+     - Not built yet. ``bgr:spec:*states`` on the locked list stands for it.
    * - 25
      - The candidates leave a floor above the settling aim, and the release
        edge was untreated.
