@@ -63,7 +63,7 @@ let guard_bend = 0.3e-3
 let guard_end = 0
 * A level that still moves by 30 uV, a hundredth of the row's 3 mV, over the
 * last 20 us of its hold has not settled. After extraction the levels move by
-* up to 11 uV there, against 0.7 uV on the schematic.
+* up to 14 uV there, against 0.7 uV on the schematic.
 set guard_settle
 let guard_early = level_early
 let guard_drift = 30e-6
