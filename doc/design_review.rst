@@ -350,7 +350,12 @@ doc/operating_points.rst and of the README's sections After extraction and CI.
    * - 24
      - A suspected second DC state.
      - A bench that counts the stable states, with a row of exactly one.
-     - Not built yet. ``bgr:spec:*states`` on the locked list stands for it.
+     - benches/states.spice ramps ngp past both rails with the loop broken
+       and confirms each stable crossing by an operating point, and the
+       project's row stable_states holds the count to one at every corner
+       after extraction (doc/states.rst). tests/test_states.py reads two
+       states from a latch and none from a return above the range, and both
+       fail the row.
    * - 25
      - The candidates leave a floor above the settling aim, and the release
        edge was untreated.
@@ -450,7 +455,10 @@ review of the changed plan followed.
      - A second-difference bound, with a steep straight case that must pass.
      - tests/test_guard.py passes a straight curve of 0.8 mV/C and a smooth
        bandgap curve, and holds the tc bench's bounds from just inside and
-       just past. The states bench is not built yet.
+       just past. The states bench guards its ramp's end and grid and
+       re-solves each crossing as an operating point, which must land within
+       one grid step, with planted cases in tests/test_states.py
+       (doc/states.rst).
    * - 39
      - The landings were ordered so that each could time out.
      - The cuts and the solve land together, first.

@@ -6,7 +6,8 @@ operating point skips ngspice's first Newton solve and goes straight to gmin
 stepping, which moves gmin by a factor of 3 a step in place of 10. The tc bench
 sweeps outward from its operating point at 27 C. The line bench steps its
 supply in a transient in place of a DC sweep (The line bench by held steps,
-below). The kit's model stays as it is, with self-heating on (selft = 1).
+below), and the states bench ramps ngp in a transient for the same reason
+(doc/states.rst). The kit's model stays as it is, with self-heating on (selft = 1).
 Every analysis of the benches passes benches/guard.inc before its figures
 print (README, Guarded analyses).
 

@@ -46,6 +46,7 @@ The project needs the `signoff` command, which judges DRC, LVS, extraction and e
 | Line bench | benches/line.spice | line regulation of bgr from 19 supply levels held in one transient |
 | Loop bench | benches/loop.spice | two Tian probes on bgr_core, between tap and fb and between ng and ngp, in one run |
 | Inner loop by hand | pavrefsizer/loop.py, benches/loop_devices.spice | the margin of the loop through Cc at the nine loads, printed by `pavrefsizer size` |
+| States bench | benches/states.spice | the stable DC states of bgr_core with the loop broken at ngp, each confirmed by an operating point, row stable_states (doc/states.rst) |
 | Transient benches | benches/step.spice, startup.spice, settle.inc | the load step and the start-up of bgr, with the settling measure they share |
 | Analysis guard | benches/guard.inc | the count of points, the bend between neighbouring points, the end time and the settling of held levels of each analysis in the benches, whose figures print only when it passes |
 | psrr and noise | benches/psrr.spice, noise.spice | supply rejection at 1 MHz and output noise from 0.1 to 10 Hz |
@@ -181,7 +182,7 @@ bgr misses the stretch limit of 30,000 um2 by a factor of 4.8. bgr_cell is the l
 
 The first layout drew every net as a 0.3 um track, with MP at the far end of its row. A `signoff run` of it, outside CI and not committed, gave a box TC of 7851 ppm/C at tt, because the temperature sweep settled on a new vout at every other point, while separate operating points at 75 and 80 C both gave 1.802 V. With the wires of vdd and vss kept and all other wires shorted, no operating point was found at -40 C. With the wires of vss and of one other group kept, the trim's, r1b's or vdd's, vout at 27 C rose by 5.0, 2.3 and 4.9 mV against all of those shorted. The wide tracks and the order of the rows above came from those runs.
 
-ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks after it do not always recover. signoff/bgr.toml therefore runs every bench with `noopiter gminfactor=3`, which goes straight to gmin stepping and moves gmin by a factor of 3 a step, and with no shunt on the nodes. Whole runs with a shunt of 1e12 or 1e14 Ohm on every node lost runs that the run without one solved. The tc bench sweeps outward from its operating point at 27 C, since a fresh operating point at -40 C reached a wrong state. The line bench holds 19 supply levels in one transient rather than sweep the supply, since on some orders of the extracted netlist a sweep's Newton step failed, restarted cold and lost its operating point. It solved all 36 runs of six corners on six orders of two extractions, and on the schematic it reads within 0.4 uV of a DC sweep. doc/operating_points.rst records the attempts, the whole runs behind each choice and the check of the solve against separate operating points. benches/noise.spice guesses the main nodes with .nodeset, since its sparse solver spent more than 8 minutes on the operating point at tt without them.
+ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks after it do not always recover. signoff/bgr.toml therefore runs every bench with `noopiter gminfactor=3`, which goes straight to gmin stepping and moves gmin by a factor of 3 a step, and with no shunt on the nodes. Whole runs with a shunt of 1e12 or 1e14 Ohm on every node lost runs that the run without one solved. The tc bench sweeps outward from its operating point at 27 C, since a fresh operating point at -40 C reached a wrong state. The line bench holds 19 supply levels in one transient rather than sweep the supply, since on some orders of the extracted netlist a sweep's Newton step failed, restarted cold and lost its operating point. It solved all 36 runs of six corners on six orders of two extractions, and on the schematic it reads within 0.4 uV of a DC sweep. The states bench ramps ngp in a transient for the same reason (doc/states.rst). doc/operating_points.rst records the attempts, the whole runs behind each choice and the check of the solve against separate operating points. benches/noise.spice guesses the main nodes with .nodeset, since its sparse solver spent more than 8 minutes on the operating point at tt without them.
 
 | Row | Limit | After extraction |
 |---|---|---|
@@ -198,6 +199,7 @@ ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks a
 | startup | 50 us | at most 9.4 us |
 | startup_preset, the project's | 50 us | at most 16.0 us |
 | tc_trim_mc, the project's | 40 ppm/C | at most 23.2 ppm/C at hbt_bcs_res_wcs sample 18 |
+| stable_states, the project's | exactly 1 | 1 at every corner |
 
 The line levels settle within 11.4 uV over the last 20 us of their holds, inside the guard's 30 uV. On the clean clones' extraction, in the runs of bf9706f and 26945fd, three loop runs at hbt_bcs_res_wcs with no load reached their operating point only through ngspice's transient fallback, and at 100 pF that run read 48.2 deg against 53.8 on the working tree's extraction, where no run of the spec group needed the fallback. doc/operating_points.rst, The clean clone's extraction, gives the attempts. tc at hbt_wcs_res_bcs reads 39.6 ppm/C after extraction against 35.8 on the schematic, 0.4 ppm/C inside its limit. The stretch rows read as follows. psrr misses with 2.9 to 9.7 dB at 1 MHz. noise reads 33.7 to 53.2 uV. tc_3sigma misses with 41.3 ppm/C, and vout_3sigma meets with 1.771 V. tc_default_mc misses at 24 of 60 samples, up to 66.0 ppm/C.
 
@@ -414,7 +416,7 @@ The clean clone's spec group spent 14,736 core-seconds, 123 minutes on two cores
 
 Before the layouts, the CI run of commit 3057431 took 1687 s under `taskset -c 0,1` with an empty HOME and no pip cache, with 1192 s in the spec group. The schematic figures in the sections above are that run's.
 
-One run of each bench on one core took the times below. The DC benches were timed on commit 790e42b (`taskset -c 2`), the line bench's held steps on commit 26945fd (`taskset -c 3`) and the others on commit 3057431 (`taskset -c 7`). The spec group of the CI run ran op 84 times, tc 36 times, line, psrr, noise and the cell bench 6 times each, loop 54 times, step 18 times, startup 12 times and tc_trim 60 times.
+One run of each bench on one core took the times below. The DC benches were timed on commit 790e42b (`taskset -c 2`), the line bench's held steps on commit 26945fd (`taskset -c 3`), the states bench on the tree that brought it (`taskset -c 7`) and the others on commit 3057431 (`taskset -c 7`). The spec group of the CI run ran op 84 times, tc 36 times, line, psrr, noise and the cell bench 6 times each, loop 54 times, step 18 times, startup 12 times and tc_trim 60 times.
 
 | Bench | One run |
 |---|---|
@@ -427,6 +429,7 @@ One run of each bench on one core took the times below. The DC benches were time
 | benches/loop.spice at tt, 100 pF and no load, and 0 pF and 200 uA | 7.0 s and 7.6 s |
 | benches/step.spice at tt, 0 pF | 4.6 s |
 | benches/startup.spice at tt, 1 us and 100 us ramps | 8.4 s and 24.0 s |
+| benches/states.spice at tt, on the schematic | 8.3 s |
 | benches/psrr.spice at tt | 3.1 s |
 | benches/noise.spice at tt and at hbt_wcs_res_bcs | 2.1 s and 4.6 s |
 | benches/tc_trim.sp at hbt_wcs_res_bcs and at hbt_bcs_res_wcs | 16.5 s and 14.1 s |
