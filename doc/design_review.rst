@@ -345,17 +345,19 @@ doc/operating_points.rst and of the README's sections After extraction and CI.
      - CI past its hard limit on two cores.
      - The solve first, then sweep points and transient lengths.
      - Not met on two cores. The spec group of the clean clone's run of
-       26945fd spent 14,736 core-seconds (README, CI). CI on two cores is an
-       issue of its own.
+       f600964 spent 12,004 core-seconds, and that of 26945fd 14,736 (README,
+       CI). CI on two cores is an issue of its own.
    * - 24
      - A suspected second DC state.
      - A bench that counts the stable states, with a row of exactly one.
      - benches/states.spice ramps ngp past both rails with the loop broken
        and confirms each stable crossing by an operating point, and the
        project's row stable_states holds the count to one at every corner
-       after extraction (doc/states.rst). tests/test_states.py reads two
-       states from a latch and none from a return above the range, and both
-       fail the row.
+       after extraction (doc/states.rst). It met at all six corners in the
+       clean clone's ``.ci/run`` of f600964, and read one state on each of
+       the 30 mismatch samples at hbt_wcs_res_bcs in a ``signoff sim`` of
+       the same tree. tests/test_states.py reads two states from a latch and
+       none from a return above the range, and both fail the row.
    * - 25
      - The candidates leave a floor above the settling aim, and the release
        edge was untreated.
@@ -458,7 +460,8 @@ review of the changed plan followed.
        just past. The states bench guards its ramp's end and grid and
        re-solves each crossing as an operating point, which must land within
        one grid step, with planted cases in tests/test_states.py
-       (doc/states.rst).
+       (doc/states.rst). Every crossing landed within one grid step at all
+       six corners in the clean clone's ``.ci/run`` of f600964.
    * - 39
      - The landings were ordered so that each could time out.
      - The cuts and the solve land together, first.

@@ -49,8 +49,8 @@ millivolts. The return falls through zero once, so the loop has one state.
 
 The table below is the grid of the ramp at tt after extraction, around its
 crossing. It comes from a copy of the bench that prints the grid, run on the
-extracted netlist of the ``signoff sim`` run of the six corners on the tree
-that brought the bench. Points count from 0 at 1/16 of vdd below vss. The
+extracted netlist of a ``signoff sim`` run of the six corners on the tree of
+f600964. Points count from 0 at 1/16 of vdd below vss. The
 return changes sign once over all 289 points, which is the printed
 stable_states. The bench printed a crossing at 2.62137 V, and the operating
 point landed at 2.62645 V.
@@ -227,11 +227,9 @@ from a plain piecewise-linear source.
 Time
 ----
 
-After extraction a run takes 19 to 37 s on one core, with the bench as
-committed. The table gives the ``signoff sim`` run of the six corners on the
-tree that brought the bench, six runs at once on six cores of eight. On the
-schematic a run takes 6 to 7 s. The core-seconds of the bench in a whole CI
-run stand in the README's CI section.
+After extraction a run takes 19 to 37 s on one core, and on the schematic 6
+to 7 s. The table gives the six runs of the clean clone's ``.ci/run`` of
+f600964 on eight cores, 146 core-seconds in all.
 
 .. list-table::
    :header-rows: 1
@@ -251,12 +249,12 @@ run stand in the README's CI section.
      - 1
      - 1.91266
      - 1.91469
-     - 26
+     - 27
    * - ss_hot
      - 1
      - 2.09012
      - 2.09275
-     - 37
+     - 22
    * - ff_hot
      - 1
      - 3.07561
@@ -269,13 +267,25 @@ run stand in the README's CI section.
      - 21
    * - hbt_bcs_res_wcs
      - 1
-     - 2.83683
+     - 2.83718
      - 2.84188
-     - 36
+     - 37
 
 With abstol at 1 pA the cold corners cost the most. ss_cold took 1,505 time
 points and 244 to 388 s, and raising ngspice's iteration limit a time point
 from 10 to 40 left it at 341 s.
+
+On the mismatch samples
+-----------------------
+
+Finding 24 of the design review began with an operating point of mismatch
+sample 30 at hbt_wcs_res_bcs that once settled with vout at vdd. The row runs
+at the nominal corners only, so we ran the bench outside CI on the extracted
+netlist at hbt_wcs_res_bcs with the 30 samples of signoff's default draw
+(``signoff sim signoff/bgr.toml states --corner hbt_wcs_res_bcs --samples
+30``, on the tree of f600964). Every sample reads one stable state. The
+landings span 2.1514 to 2.1598 V, and sample 30 lands at 2.15734 V. The 31
+runs took 680 core-seconds on eight cores.
 
 Cases
 -----

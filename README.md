@@ -199,7 +199,7 @@ ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks a
 | startup | 50 us | at most 9.4 us |
 | startup_preset, the project's | 50 us | at most 16.0 us |
 | tc_trim_mc, the project's | 40 ppm/C | at most 23.2 ppm/C at hbt_bcs_res_wcs sample 18 |
-| stable_states, the project's | exactly 1 | 1 at every corner |
+| stable_states, the project's | exactly 1 | 1 at every corner, in the clean clone's run of f600964 |
 
 The line levels settle within 11.4 uV over the last 20 us of their holds, inside the guard's 30 uV. On the clean clones' extraction, in the runs of bf9706f and 26945fd, three loop runs at hbt_bcs_res_wcs with no load reached their operating point only through ngspice's transient fallback, and at 100 pF that run read 48.2 deg against 53.8 on the working tree's extraction, where no run of the spec group needed the fallback. doc/operating_points.rst, The clean clone's extraction, gives the attempts. tc at hbt_wcs_res_bcs reads 39.6 ppm/C after extraction against 35.8 on the schematic, 0.4 ppm/C inside its limit. The stretch rows read as follows. psrr misses with 2.9 to 9.7 dB at 1 MHz. noise reads 33.7 to 53.2 uV. tc_3sigma misses with 41.3 ppm/C, and vout_3sigma meets with 1.771 V. tc_default_mc misses at 24 of 60 samples, up to 66.0 ppm/C.
 
@@ -397,26 +397,27 @@ The kit's KLayout LVS deck removes devices whose terminals all sit on one net, o
 
 `.ci/run` installs what it uses, runs `make test`, runs the fit, the sizing and the relation checks, rebuilds the netlists and layouts from source, runs the array check, the netlist check and the kit's KLayout LVS, prints signoff/pending, runs `signoff run signoff/bgr.toml` whole and prints the cell report. It fails when any step fails.
 
-With the layouts, the spec group simulates the extracted netlists. The `.ci/run` of 26945fd on a clean clone with an empty HOME, on this machine's eight cores, was green in 3225 s (53.8 minutes) and ended SIGNOFF OPEN on pm, settle_on and settle_off. Its 579 tests took 993 s and the spec group 1952 s. The whole `signoff run` of the same tree outside CI, on six cores and beside other runs, gives the other column. The `.ci/run` of cb18a6f before it, with the line sweep, was green in 3330 s and lost the sweep at one corner under its pending row.
+With the layouts, the spec group simulates the extracted netlists. The `.ci/run` of f600964 on a clean clone with an empty HOME, on this machine's eight cores, was green in 2659 s (44.3 minutes) and ended SIGNOFF OPEN on pm, settle_on and settle_off. Its 591 tests took 842 s and the spec group 1566 s. The `.ci/run` of 26945fd before it, without the states bench, was green in 3225 s, with 993 s of tests and 1952 s in the spec group, and gives the last column. A bench's core-seconds add the times of its runs, each from the run's deck to the last line of its log.
 
-| Bench | Runs | Core-seconds, clean clone | Longest run | Core-seconds, six cores |
+| Bench | Runs | Core-seconds, f600964 | Longest run | Core-seconds, 26945fd |
 |---|---|---|---|---|
-| tc_trim | 60 | 5433 | 161 s | 5097 |
-| startup | 12 | 2856 | 616 s | 2649 |
-| loop | 54 | 2530 | 233 s | 2857 |
-| tc | 36 | 1531 | 79 s | 1966 |
-| op | 84 | 732 | 21 s | 982 |
-| step | 18 | 536 | 41 s | 452 |
-| line | 6 | 456 | 88 s | 700 |
-| noise | 6 | 406 | 95 s | 463 |
-| cell | 6 | 190 | 35 s | 168 |
-| psrr | 6 | 66 | 22 s | 61 |
+| tc_trim | 60 | 3945 | 110 s | 5433 |
+| startup | 12 | 2436 | 459 s | 2856 |
+| loop | 54 | 2298 | 209 s | 2530 |
+| tc | 36 | 1207 | 69 s | 1531 |
+| op | 84 | 628 | 19 s | 732 |
+| step | 18 | 473 | 39 s | 536 |
+| line | 6 | 385 | 77 s | 456 |
+| noise | 6 | 283 | 63 s | 406 |
+| states | 6 | 146 | 37 s | |
+| cell | 6 | 144 | 25 s | 190 |
+| psrr | 6 | 59 | 20 s | 66 |
 
-The clean clone's spec group spent 14,736 core-seconds, 123 minutes on two cores before the 17 minutes of tests and the steps before sign-off, so CI on a machine with two cores would pass its hard limit of 120 minutes. That budget is an issue of its own. The line bench's held steps cost 456 core-seconds against 226 for the sweep. The tc bench sweeps from 27 C to 125 C in 12.25 C steps and to -40 C in 8.375 C steps, the trimmed bench's sweeps to -40 C take 16.75 C steps, and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
+The spec group of f600964 spent 12,004 core-seconds, 100 minutes on two cores before the 14 minutes of tests and the steps before sign-off, so CI on a machine with two cores would still pass its hard limit of 120 minutes. That budget is an issue of its own. The other benches are the same in both runs, so the 2,878 core-seconds between the two totals without the states bench come from the machine and its load, not from the benches. The line bench's held steps cost 456 core-seconds against 226 for the sweep. The tc bench sweeps from 27 C to 125 C in 12.25 C steps and to -40 C in 8.375 C steps, the trimmed bench's sweeps to -40 C take 16.75 C steps, and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
 
 Before the layouts, the CI run of commit 3057431 took 1687 s under `taskset -c 0,1` with an empty HOME and no pip cache, with 1192 s in the spec group. The schematic figures in the sections above are that run's.
 
-One run of each bench on one core took the times below. The DC benches were timed on commit 790e42b (`taskset -c 2`), the line bench's held steps on commit 26945fd (`taskset -c 3`), the states bench on the tree that brought it (`taskset -c 7`) and the others on commit 3057431 (`taskset -c 7`). The spec group of the CI run ran op 84 times, tc 36 times, line, psrr, noise and the cell bench 6 times each, loop 54 times, step 18 times, startup 12 times and tc_trim 60 times.
+One run of each bench on one core took the times below. The DC benches were timed on commit 790e42b (`taskset -c 2`), the line bench's held steps on commit 26945fd (`taskset -c 3`), the states bench on commit f600964 (`taskset -c 7`) and the others on commit 3057431 (`taskset -c 7`). The spec group of the CI run ran op 84 times, tc 36 times, line, psrr, noise and the cell bench 6 times each, loop 54 times, step 18 times, startup 12 times and tc_trim 60 times.
 
 | Bench | One run |
 |---|---|
