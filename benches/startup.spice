@@ -4,8 +4,11 @@ bgr start-up from a supply ramp, every node from zero
 .include ../cells/bgr_core.spice
 .include ../cells/bgr.spice
 
-* KLU as in the op bench
-.option klu
+* KLU as in the op bench. With ngspice's abstol of 1 pA on Newton's current
+* test, the slow corners took 250 to 390 s a run after extraction. At 100 pA
+* they take 75 to 100 s. The currents that set the start-up are microamperes
+* (README, CI).
+.option klu abstol=1e-10
 
 .param ramp=1e-6
 

@@ -451,7 +451,11 @@ review of the changed plan followed.
      - The budget still cannot fit, and fewer devices is no lever.
      - Transients and noise remeasured on the solved netlist, the faults
        counted before they enter.
-     - Not met yet. CI on two cores is an issue of its own.
+     - Not met yet. The start-up bench runs with abstol at 100 pA, which cut
+       its 12 runs from 2,324 to 680 core-seconds in ``signoff sim`` runs of
+       the tree after 2654a8c, and the faults are estimated at 3,400 to
+       3,800 core-seconds from the runs of f600964 (README, The time on two
+       cores). The whole run on two cores is not measured yet.
    * - 38
      - A step bound on the sweep would void correct curves.
      - A second-difference bound, with a steep straight case that must pass.

@@ -415,6 +415,43 @@ With the layouts, the spec group simulates the extracted netlists. The `.ci/run`
 
 The spec group of f600964 spent 12,004 core-seconds, 100 minutes on two cores before the 14 minutes of tests and the steps before sign-off, so CI on a machine with two cores would still pass its hard limit of 120 minutes. That budget is an issue of its own. The other benches are the same in both runs, so the 2,878 core-seconds between the two totals without the states bench come from the machine and its load, not from the benches. The line bench's held steps cost 456 core-seconds against 226 for the sweep. The tc bench sweeps from 27 C to 125 C in 12.25 C steps and to -40 C in 8.375 C steps, the trimmed bench's sweeps to -40 C take 16.75 C steps, and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
 
+### The time on two cores
+
+The plan keeps the whole `.ci/run` under `taskset -c 0,1` within 50 minutes, by its levers in its order (architecture, CI budget). Each lever is recorded here with its time and the figures before and after.
+
+The first lever on the transients is Newton's current test. With ngspice's abstol of 1 pA the start-up bench spent 250 to 390 s a run at its slow corners after extraction, and benches/startup.spice now runs at 100 pA. We ran the startup bench with `signoff sim` at all six corners and both ramps on the extracted netlists of the tree after 2654a8c, with both values, each set of 12 runs four at once on four cores.
+
+| Corner, ramp | Run, 1 pA | Run, 100 pA | startup (us), 1 pA and 100 pA | startup_preset (us), 1 pA and 100 pA |
+|---|---|---|---|---|
+| tt, 1 us | 135 s | 32 s | 3.388 and 3.619 | 5.780 and 5.825 |
+| tt, 100 us | 252 s | 77 s | 0.476 and 0.476 | 9.437 and 9.400 |
+| ss_cold, 1 us | 249 s | 32 s | 9.409 and 9.472 | 9.953 and 9.793 |
+| ss_cold, 100 us | 261 s | 80 s | 0.593 and 0.593 | 15.968 and 16.020 |
+| ss_hot, 1 us | 33 s | 30 s | 8.441 and 8.444 | 8.997 and 9.056 |
+| ss_hot, 100 us | 81 s | 73 s | 0.549 and 0.549 | 10.629 and 10.554 |
+| ff_hot, 1 us | 203 s | 32 s | 2.679 and 2.653 | 3.506 and 3.562 |
+| ff_hot, 100 us | 290 s | 84 s | 0.299 and 0.300 | 4.802 and 4.747 |
+| hbt_wcs_res_bcs, 1 us | 33 s | 33 s | 5.468 and 5.462 | 6.243 and 6.223 |
+| hbt_wcs_res_bcs, 100 us | 78 s | 75 s | 0.202 and 0.201 | 7.283 and 7.299 |
+| hbt_bcs_res_wcs, 1 us | 315 s | 34 s | 5.477 and 5.443 | 5.642 and 5.752 |
+| hbt_bcs_res_wcs, 100 us | 394 s | 98 s | 0.755 and 0.754 | 11.670 and 11.806 |
+
+The 12 runs took 680 core-seconds against 2,324. startup moved by 0.23 us at most and startup_preset by 0.16 us, and the rows' worst figures went from 9.41 to 9.47 us and from 15.97 to 16.02 us, against their limit of 50 us. At tt with the 1 us ramp, three more runs set the two figures against tighter solves. With reltol at 1e-4 and abstol at 1 pA or 100 pA, and with abstol at 100 pA and a largest step of 25 ns in place of 100 ns, startup read 3.44, 3.48 and 3.42 us and startup_preset 5.78, 5.78 and 5.82 us. The bench at 100 pA reads startup 0.14 us above those, and at 1 pA 0.03 us below.
+
+The same abstol in the op, tc, loop, step and tc_trim benches, run with `signoff sim` at hbt_bcs_res_wcs with two mismatch samples, changed no bench's time by more than 12 core-seconds, and tc by 0.02 ppm/C. Those benches keep 1 pA.
+
+The spec faults simulate their rows alone on rebuilt layouts. From the runs of f600964 and the start-up bench at 100 pA, they will add about 3,400 to 3,800 core-seconds.
+
+| Fault | Its row's runs | Core-seconds, from measured runs |
+|---|---|---|
+| emitter ratio, vout | op at six corners | 45 |
+| emitter ratio, tc | tc at six corners | 200 |
+| compensation capacitor removed | loop at 54 conditions | 2,298 |
+| start-up branch removed | startup at 12 conditions | 680 |
+| four rebuilt netlists, layouts and extractions | a rebuild of the layouts took 6.3 s on one core, and the extraction of f600964 44 s over its three cells | 200 to 570 |
+
+With the lever, the spec group of f600964 comes to about 10,250 core-seconds, 85 minutes on two cores, and with the faults 114 to 117 minutes, before the 14 minutes of tests and the steps before sign-off. CI on two cores therefore still ends past the plan's 50 minutes and past the hard limit of 120. We have not yet measured the whole `.ci/run` under `taskset -c 0,1` on this tree.
+
 Before the layouts, the CI run of commit 3057431 took 1687 s under `taskset -c 0,1` with an empty HOME and no pip cache, with 1192 s in the spec group. The schematic figures in the sections above are that run's.
 
 One run of each bench on one core took the times below. The DC benches were timed on commit 790e42b (`taskset -c 2`), the line bench's held steps on commit 26945fd (`taskset -c 3`), the states bench on commit f600964 (`taskset -c 7`) and the others on commit 3057431 (`taskset -c 7`). The spec group of the CI run ran op 84 times, tc 36 times, line, psrr, noise and the cell bench 6 times each, loop 54 times, step 18 times, startup 12 times and tc_trim 60 times.
