@@ -344,9 +344,10 @@ doc/operating_points.rst and of the README's sections After extraction and CI.
    * - 23
      - CI past its hard limit on two cores.
      - The solve first, then sweep points and transient lengths.
-     - Not met on two cores. The spec group of the clean clone's run of
-       f600964 spent 12,004 core-seconds, and that of 26945fd 14,736 (README,
-       CI). CI on two cores is an issue of its own.
+     - Not met on two cores. The clean clone's ``.ci/run`` of 220d785 under
+       ``taskset -c 0,1`` was green in 7092 s, against the plan's 50 minutes,
+       with 11,858 core-seconds in the spec group and the faults not yet
+       entered (README, The time on two cores).
    * - 24
      - A suspected second DC state.
      - A bench that counts the stable states, with a row of exactly one.
@@ -455,7 +456,7 @@ review of the changed plan followed.
        its 12 runs from 2,324 to 680 core-seconds in ``signoff sim`` runs of
        the tree after 2654a8c, and the faults are estimated at 3,400 to
        3,800 core-seconds from the runs of f600964 (README, The time on two
-       cores). The whole run on two cores is not measured yet.
+       cores). The whole run on two cores took 7092 s.
    * - 38
      - A step bound on the sweep would void correct curves.
      - A second-difference bound, with a steep straight case that must pass.

@@ -140,8 +140,8 @@ state where a Newton solve fails.
 With time steps up to the grid step of 10.4 us, the ramp failed with
 "timestep too small" at one npn13G2 at the crossing at ff_hot and
 hbt_wcs_res_bcs, on the schematic and after extraction, and once at tt after
-extraction. The runs below are on the extracted netlist of the working tree,
-one run each on one core beside others.
+extraction. The runs below are on the extracted netlist of the layout of
+f600964, one run each on one core beside others.
 
 .. list-table::
    :header-rows: 1
@@ -202,10 +202,11 @@ time points, 130 of them rejected, where the first 0.10 ms had taken 207 over
      - 301 to 602 accepted
      - 107 to 317 s
 
-Newton's test on each branch current, with ngspice's abstol of 1 pA, held the
-run. We took abstol at 100 pA, since it loosens that test and leaves the
-circuit as it is, where a larger gmin adds a conductance across every
-junction. The currents that decide the crossing are microamperes.
+Both changes that helped act at the smallest currents. abstol is the floor of
+Newton's test on each branch current, and gmin is a conductance across every
+junction. We took abstol at 100 pA, since it only changes when Newton stops,
+where a larger gmin changes the circuit. The currents that decide the
+crossing are microamperes.
 
 With abstol at 100 pA and xmu = 0.3, the schematic at ff_hot stopped with
 "timestep too small" at the crossing, while xmu = 0.2, a largest step of a
@@ -213,6 +214,10 @@ quarter grid step and Gear integration each passed it. The bench integrates by
 Gear's method. It then solved the six corners on the schematic and after
 extraction, and 24 runs more on the extracted netlists of the six corners with
 the elements of each cell in four shuffled orders, all to the same landings.
+With glibc's FMA and AVX2 code paths switched off
+(``GLIBC_TUNABLES=glibc.cpu.hwcaps=-FMA,-AVX2``), the six extracted corners
+of 220d785 read one state each, at the same landings to 0.01 mV as the
+runs above.
 
 The operating point of a crossing needed care too. We first made the ramp as
 a voltage-controlled source, a piecewise-linear share times vdd, behind the

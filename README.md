@@ -413,7 +413,7 @@ With the layouts, the spec group simulates the extracted netlists. The `.ci/run`
 | cell | 6 | 144 | 25 s | 190 |
 | psrr | 6 | 59 | 20 s | 66 |
 
-The spec group of f600964 spent 12,004 core-seconds, 100 minutes on two cores before the 14 minutes of tests and the steps before sign-off, so CI on a machine with two cores would still pass its hard limit of 120 minutes. That budget is an issue of its own. The other benches are the same in both runs, so the 2,878 core-seconds between the two totals without the states bench come from the machine and its load, not from the benches. The line bench's held steps cost 456 core-seconds against 226 for the sweep. The tc bench sweeps from 27 C to 125 C in 12.25 C steps and to -40 C in 8.375 C steps, the trimmed bench's sweeps to -40 C take 16.75 C steps, and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
+The spec group of f600964 spent 12,004 core-seconds, 100 minutes on two cores before the 14 minutes of tests and the steps before sign-off, so CI on a machine with two cores would end near its hard limit of 120 minutes, and past it once the faults enter. The other benches are the same in both runs, so the 2,878 core-seconds between the two totals without the states bench come from the machine and its load, not from the benches. The line bench's held steps cost 456 core-seconds against 226 for the sweep. The tc bench sweeps from 27 C to 125 C in 12.25 C steps and to -40 C in 8.375 C steps, the trimmed bench's sweeps to -40 C take 16.75 C steps, and the noise bench takes five points a decade. A 250 ns step in the start-up bench stopped the schematic run at 3.1 us with a time step too small, so it keeps 100 ns.
 
 ### The time on two cores
 
@@ -440,6 +440,8 @@ The 12 runs took 680 core-seconds against 2,324. startup moved by 0.23 us at mos
 
 The same abstol in the op, tc, loop, step and tc_trim benches, run with `signoff sim` at hbt_bcs_res_wcs with two mismatch samples, changed no bench's time by more than 12 core-seconds, and tc by 0.02 ppm/C. Those benches keep 1 pA.
 
+The clean clone's `.ci/run` of 220d785 on six cores, beside the two-core run below, was green in 3212 s and ended SIGNOFF OPEN on pm, settle_on and settle_off. Its 12 start-up runs took 757 core-seconds, at most 99 s a run, and the rows read at most 9.43 and 15.96 us. With glibc's FMA and AVX2 code paths switched off, the 12 runs of 220d785 solved as well, at most 9.50 and 15.94 us.
+
 The spec faults simulate their rows alone on rebuilt layouts. From the runs of f600964 and the start-up bench at 100 pA, they will add about 3,400 to 3,800 core-seconds.
 
 | Fault | Its row's runs | Core-seconds, from measured runs |
@@ -450,7 +452,37 @@ The spec faults simulate their rows alone on rebuilt layouts. From the runs of f
 | start-up branch removed | startup at 12 conditions | 680 |
 | four rebuilt netlists, layouts and extractions | a rebuild of the layouts took 6.3 s on one core, and the extraction of f600964 44 s over its three cells | 200 to 570 |
 
-With the lever, the spec group of f600964 comes to about 10,250 core-seconds, 85 minutes on two cores, and with the faults 114 to 117 minutes, before the 14 minutes of tests and the steps before sign-off. CI on two cores therefore still ends past the plan's 50 minutes and past the hard limit of 120. We have not yet measured the whole `.ci/run` under `taskset -c 0,1` on this tree.
+The clean clone's `.ci/run` of 220d785 under `taskset -c 0,1` with an empty HOME was green in 7092 s (118.2 minutes), while the six-core run above used the other cores for its first 53 minutes. That is past the plan's 50 minutes and 1.8 minutes inside CI's hard limit of 120, with the faults not yet entered. signoff's runs followed the two cores, two at a time. The steps took the times below, read from the time of each line of the run's output.
+
+| Step | Time |
+|---|---|
+| Install | 28 s |
+| Tests, 591 | 846 s |
+| Hand figures (fit, size, relation checks) | 47 s |
+| Netlists, layouts and the array check | 14 s |
+| Netlist and trim checks | 89 s |
+| Kit LVS | 18 s |
+| signoff/pending and the views again | 7 s |
+| drc, lvs and pex | 57 s |
+| Spec group | 5948 s |
+| Faults | 29 s |
+| Cell report | 9 s |
+
+| Bench | Runs | Core-seconds, two cores | Longest run |
+|---|---|---|---|
+| tc_trim | 60 | 4676 | 149 s |
+| loop | 54 | 2348 | 72 s |
+| tc | 36 | 1450 | 71 s |
+| op | 84 | 709 | 27 s |
+| startup | 12 | 682 | 104 s |
+| noise | 6 | 606 | 152 s |
+| step | 18 | 508 | 41 s |
+| line | 6 | 443 | 103 s |
+| cell | 6 | 231 | 43 s |
+| states | 6 | 148 | 32 s |
+| psrr | 6 | 57 | 16 s |
+
+The spec group spent 11,858 core-seconds. With the faults' 3,400 to 3,800 more, CI on two cores would end near 150 minutes, so the next levers of the plan (fewer operating points a bench, the tests beside the steps before sign-off) are still to come. tc_trim is the largest bench, at 78 s a run here against 66 s in the eight-core run of f600964.
 
 Before the layouts, the CI run of commit 3057431 took 1687 s under `taskset -c 0,1` with an empty HOME and no pip cache, with 1192 s in the spec group. The schematic figures in the sections above are that run's.
 
