@@ -188,7 +188,7 @@ ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks a
 |---|---|---|
 | vout | 1.755 to 1.845 V | 1.781 to 1.814 V |
 | vout_mc | 1.755 to 1.845 V | 1.782 to 1.811 V |
-| tc | 40 ppm/C | at most 39.6 ppm/C at hbt_wcs_res_bcs |
+| tc | 40 ppm/C | at most 39.6 ppm/C at hbt_wcs_res_bcs and 2.7 V. At 3.6 V, where the row binds since the locked specification added it, 43.3 ppm/C in a run of the tc bench outside CI, missed and listed |
 | tc_mc | 40 ppm/C | at most 35.2 ppm/C at sample 9 |
 | line | 3 mV | at most 2.24 mV at hbt_wcs_res_bcs |
 | idd | 80 uA | at most 68.4 uA at ff_hot and 3.6 V |
