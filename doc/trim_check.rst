@@ -13,8 +13,11 @@ rises from one code to the next, and where a step passes 1.5 times the mean
 step (the LSB).
 
 The table is the output of ``make check-trim`` in the CI run that the README
-names. The largest step, 1.07 LSB, lies between codes 15 and 16, where the
-four low bits turn off and bit 4 turns on.
+names, on the schematic netlists in cells/. Run the same way on the extracted
+bgr_core, the step from code 15 to 16 passes the check's 1.5 LSB bound (1.51
+LSB), so the check fails there. On the schematic the largest step, 1.07 LSB,
+lies between codes 15 and 16, where the four low bits turn off and bit 4 turns
+on.
 
 ::
 

@@ -99,7 +99,7 @@ The parts are these.
 - The start-up is a PMOS from ng to vss whose gate sits at vss through 27 rhigh segments until a copy of I/4 lifts it to vdd.
 - The divider is 29 and 40 rppd segments of 20 um, and the trim's five switches are hv NMOS of 300/0.45 um.
 
-`pavrefsizer centre` runs the tc bench at the two crossing corners for nine codes around the default one and keeps the code of the least worst corner. It chose 19, with 35.8 and 33.1 ppm/C. `pavrefsizer check trim` runs bgr_core at all 32 codes at tt and 27 C and checks that vout falls at every step and that no step passes 1.5 LSB. doc/trim_check.rst holds its table.
+`pavrefsizer centre` runs the tc bench at the two crossing corners for nine codes around the default one and keeps the code of the least worst corner. It chose 19, with 35.8 and 33.1 ppm/C. `pavrefsizer check trim` runs the schematic netlist of bgr_core at all 32 codes at tt and 27 C and checks that vout falls at every step and that no step passes 1.5 LSB. doc/trim_check.rst holds its table. On the extracted bgr_core the step from code 15 to 16 passes the 1.5 LSB bound, so the check fails there.
 
 On the schematic at all six corners, signoff's run named under CI below gives these.
 
@@ -194,8 +194,8 @@ ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks a
 | idd | 80 uA | at most 68.4 uA at ff_hot and 3.6 V |
 | vce | 1.5 V | at most 1.27 V |
 | pm | 50 deg | 43.8 deg at ss_cold, 0 pF and 200 uA, 9 of 54 miss |
-| settle_on | 1000 ns | 1487 ns at ss_hot and 0 pF, 17 of 18 miss |
-| settle_off | 1000 ns | 1879 ns at ss_cold and 100 pF, 11 of 18 miss |
+| settle_on | 1000 ns | 1487 ns at ss_hot and 0 pF, 17 of 18 miss, against vout 2 us after the edge (Settling) |
+| settle_off | 1000 ns | 1879 ns at ss_cold and 100 pF, 11 of 18 miss, against vout 2 us after the edge (Settling) |
 | startup | 50 us | at most 9.4 us |
 | startup_preset, the project's | 50 us | at most 16.0 us |
 | tc_trim_mc, the project's | 40 ppm/C | at most 23.2 ppm/C at hbt_bcs_res_wcs sample 18 |
@@ -277,7 +277,7 @@ The first netlist of bgr_core read 19 degrees at the inner probe at tt with 100 
 
 ### Settling
 
-settle_on and settle_off miss 1000 ns at 14 and 10 of 18 conditions. They stand in signoff/pending with their figures.
+settle_on and settle_off miss 1000 ns at 14 and 10 of 18 conditions. They stand in signoff/pending with their figures. The step bench measures each edge against vout 2 us after it, before vout has settled, so the settling times here and after extraction are longer than given.
 
 | Corner | settle_on at 0, 22, 100 pF (ns) | settle_off at 0, 22, 100 pF (ns) |
 |---|---|---|
