@@ -31,9 +31,11 @@ size: install
 check-relations: install
 	$(VENV)/bin/pavrefsizer check --design $(DESIGN) --pending signoff/pending
 
-# The default trim code is a design choice, so CI does not rewrite it
-centre: install
-	$(VENV)/bin/pavrefsizer centre --design $(DESIGN)
+# The default trim code is a design choice, so CI does not rewrite it. It is
+# chosen on the extracted bgr_core, which signoff's pex writes.
+centre: install layout
+	signoff run signoff/bgr.toml --only drc,lvs,pex
+	$(VENV)/bin/pavrefsizer centre --design $(DESIGN) --extracted build/signoff/bgr/netlists/bgr_core.spice
 
 # VIEWS FROM THE DESIGN POINT
 netlist: install

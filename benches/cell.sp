@@ -10,7 +10,7 @@ bgr_cell with load resistors and an amplifier, Fig. 2 of Brokaw
 Xcell c1 c2 fb r1b 0 bgr_cell
 
 * R1 TRIM AT THE DEFAULT CODE
-* Code 19 leaves 12 trim units below the cell's R1, as bgr_core does.
+* Code 20 leaves 11 trim units below the cell's R1, as bgr_core does.
 XRT_1 r1b rt_1 0 rppd w=1e-06 l=5e-07 b=0 m=1
 XRT_2 rt_1 rt_2 0 rppd w=1e-06 l=5e-07 b=0 m=1
 XRT_3 rt_2 rt_3 0 rppd w=1e-06 l=5e-07 b=0 m=1
@@ -21,8 +21,7 @@ XRT_7 rt_6 rt_7 0 rppd w=1e-06 l=5e-07 b=0 m=1
 XRT_8 rt_7 rt_8 0 rppd w=1e-06 l=5e-07 b=0 m=1
 XRT_9 rt_8 rt_9 0 rppd w=1e-06 l=5e-07 b=0 m=1
 XRT_10 rt_9 rt_10 0 rppd w=1e-06 l=5e-07 b=0 m=1
-XRT_11 rt_10 rt_11 0 rppd w=1e-06 l=5e-07 b=0 m=1
-XRT_12 rt_11 0 0 rppd w=1e-06 l=5e-07 b=0 m=1
+XRT_11 rt_10 0 0 rppd w=1e-06 l=5e-07 b=0 m=1
 
 * LOAD RESISTORS
 * The cell does not see the corner's supply. A fixed 1.3 V over 20k holds the

@@ -7,7 +7,7 @@ bgr_core loop gain by two Tian probes, tap to fb and ng to ngp
 .option klu
 
 * cload and iload come from the row's conditions
-.param code=19
+.param code=20
 
 Xcore vdd 0 vout tap fb ng ngp trim0 trim1 trim2 trim3 trim4 bgr_core
 Vdd vdd 0 {vdd}

@@ -10,7 +10,7 @@ bgr_core stable states, ngp swept from vss to vdd with ng left to the circuit
 * this abstol stopped with "timestep too small" at ff_hot on the schematic.
 .option klu method=gear abstol=1e-10
 
-.param code=19
+.param code=20
 
 Xcore vdd 0 vout fb fb ng ngp trim0 trim1 trim2 trim3 trim4 bgr_core
 Vdd vdd 0 {vdd}

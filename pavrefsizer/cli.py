@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import budgets, centre, check, design, loop, netlist, netlist_check, report, sizing, spice, trim_check, trim_target, vbe_fit
+from . import budgets, centre, check, crossing, design, loop, netlist, netlist_check, report, sizing, spice, trim_check, trim_target, vbe_fit
 
 
 class _Parser(argparse.ArgumentParser):
@@ -70,16 +70,26 @@ def _size(args):
 
 def _centre(args):
     point = design.load(args.design)
-    table = centre.run(point, args.folder, args.cores, centre.codes_around(point.core.default_code))
-    chosen = centre.choose(table)
-    print(f"{'code':>4}  " + "  ".join(f"{corner:>16}" for corner in centre.CROSSING) + "  worst")
+    wanted = centre.conditions()
+    codes = centre.codes_around(point.core.default_code, args.window)
+    table = centre.run(point, args.folder, args.cores, codes, wanted, args.extracted)
+    chosen = centre.choose(table, wanted)
+    print(f"{'code':>4}  " + "  ".join(f"{corner:>16}" for corner in centre.CROSSING) + "  worst at")
     for code in sorted(table):
-        values = [table[code][corner] for corner in centre.CROSSING]
+        worst = {name: max(value for condition, value in table[code].items() if condition[0] == name)
+                 for name in centre.CROSSING}
+        where = max(wanted, key=lambda condition: table[code][condition])
         mark = "  chosen" if code == chosen else ""
-        print(f"{code:>4}  " + "  ".join(f"{value:16.2f}" for value in values) + f"  {max(values):5.2f}{mark}")
+        print(f"{code:>4}  " + "  ".join(f"{worst[name]:16.2f}" for name in centre.CROSSING)
+              + f"  {centre.label(where)}{mark}")
     if args.write:
         centre.write(args.design, chosen)
         print(f"wrote default_code = {chosen} to {Path(args.design).as_posix()}")
+
+
+def _crossing(args):
+    for line in crossing.lines(crossing.from_environment()):
+        print(line)
 
 
 def _check_relations(args):
@@ -142,8 +152,13 @@ def _parser():
     command.add_argument("--design", default="designs/bgr.toml", help="design point")
     command.add_argument("--folder", default="build/centre", help="run folders")
     command.add_argument("--cores", type=int, default=2, help="ngspice runs at once")
+    command.add_argument("--window", type=int, default=centre.WINDOW, help="codes on each side of the default one")
+    command.add_argument("--extracted", help="extracted bgr_core netlist in place of the schematic one")
     command.add_argument("--write", action="store_true", help="rewrite the default code in the design point")
     command.set_defaults(run=_centre)
+
+    command = commands.add_parser("crossing", help="the tc bench at tt, ss and ff MOS with signoff's corner, for its crossing row")
+    command.set_defaults(run=_crossing)
 
     # CHECKS
     command = commands.add_parser("check", help="hand figures beside simulation, or a check of the views")

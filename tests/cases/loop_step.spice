@@ -4,7 +4,7 @@ bgr_core closed-loop step of 1 mV between tap and fb, for the loop bench's margi
 .include ../../cells/bgr_core.spice
 .option klu
 
-.param code=19
+.param code=20
 
 Xcore vdd 0 vout tap fb ng ngp trim0 trim1 trim2 trim3 trim4 bgr_core
 Vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@ bgr_core stable states by a DC sweep of ngp, beside the states bench's ramp
 .include ../../cells/bgr_core.spice
 .option klu
 
-.param code=19
+.param code=20
 Xcore vdd 0 vout fb fb ng ngp trim0 trim1 trim2 trim3 trim4 bgr_core
 Vdd vdd 0 {vdd}
 Vtrim0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
