@@ -90,9 +90,9 @@ Findings of the first review
        tilt, the R1/R2 count error and the TC per 0.1 mV of ΔVBE error,
        and tests/test_sizing.py covers each of those figures.
        The cell's stretch rows print its box TC after extraction at all six
-       corners. ``pavrefsizer centre`` sets the default code between the
-       crossing corners (tests/test_centre.py), and the tc row on the
-       schematic reads 35.8 and 33.1 ppm/C there and 11.0 at tt in the signoff run that the README names under CI.
+       corners. ``pavrefsizer centre`` sets the default code on the extracted
+       core at both crossings (tests/test_centre.py), and the tc and
+       tc_crossing rows meet after extraction (README, After extraction).
    * - 7
      - The hand ΔVBE is 2.4 to 2.8 % low without the fitted emission
        coefficient.
@@ -287,8 +287,8 @@ bgr_core, its loop and its trim.
      - The default code and k left an offset out.
      - The default code centres the crossing corners, and the k rule counts
        the mirror's and the default code's offsets.
-     - ``pavrefsizer centre`` chose code 19 (35.8 and 33.1 ppm/C at the
-       crossing corners), tests/test_centre.py, and the tc row at all six
+     - ``pavrefsizer centre`` chose code 20 on the extracted core
+       (README, The reference), tests/test_centre.py, and the tc row at all six
        corners in the signoff run that the README names under CI.
    * - 19
      - A quarter LSB a switch leaves slope after trim.
@@ -472,3 +472,9 @@ review of the changed plan followed.
      - The cuts and the solve land together, first.
      - The cuts in psrr and tc_trim land with the guards and the solve
        (doc/operating_points.rst, Time).
+   * - 40
+     - Code 19, centred on the schematic at the locked corners, missed
+       40 ppm/C after extraction at hbt_wcs_res_bcs and 3.6 V.
+     - Centre on the extracted core at both crossings, every MOS corner
+       and both supplies.
+     - Code 20, the row tc_crossing (tests/test_crossing.py).

@@ -1,9 +1,11 @@
 Operating points after extraction
 =================================
 
-signoff runs every bench with ``noopiter gminfactor=3`` and no shunt. Each
-operating point skips ngspice's first Newton solve and goes straight to gmin
-stepping, which moves gmin by a factor of 3 a step in place of 10. The tc bench
+signoff runs every bench with ``noopiter gminfactor=3 abstol=1e-10`` and no
+shunt. Each operating point skips ngspice's first Newton solve and goes
+straight to gmin stepping, which moves gmin by a factor of 3 a step in place
+of 10. Newton's current test stops at 100 pA in place of 1 pA (The current
+tolerance, below). The tc bench
 sweeps outward from its operating point at 27 C. The line bench steps its
 supply in a transient in place of a DC sweep (The line bench by held steps,
 below), and the states bench ramps ngp in a transient for the same reason
@@ -446,6 +448,56 @@ holds, so the ring stays closed.
 The third technique carries nodesets into a run that fails. A nodeset helps
 only the first operating point of an analysis, which every run above solved,
 and not a sweep's later points, so we did not build it.
+
+The current tolerance
+---------------------
+
+With ngspice's abstol of 1 pA, some extractions lost runs that others
+solved. The clean clone's ``.ci/run`` of an earlier submission
+found no operating point for the op bench at hbt_bcs_res_wcs, 27 C and 2.7 V,
+and three loop runs at hbt_bcs_res_wcs with no load came through the
+transient fallback, one reading -92.6 degrees at 100 pF. signoff/bgr.toml
+now runs every bench with abstol at 100 pA, against collector currents of
+4.4 uA in the cell.
+
+On that clean clone's netlist, outside CI and with plain ngspice on
+signoff's decks, abstol at 100 pA solved the op deck (vout 1.77611 V, vce
+at most 0.648 V), where 10 pA and 1 pA failed. It solved the three loop
+decks without the fallback, with 53.7 degrees at 100 pF, 69.3 at 0 pF and
+60.2 at 22 pF, against 53.8, 69.3 and 60.2 on the working tree's netlist
+with 1 pA.
+
+The whole ``signoff run`` of b18be1b and its clean clone's ``.ci/run``, the
+second on a netlist of the same checksum as that clean clone's, solved every
+run of the spec group with 100 pA and no fallback (README, CI).
+
+The tc bench's 12 runs of the tc row, six corners at 2.7 and 3.6 V, were run
+the same way on up to four extractions with each setting below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - tc bench
+     - Result
+   * - abstol 1 pA
+     - lost two runs on one extraction
+   * - abstol 1 pA, ``itl2=200``
+     - lost hbt_bcs_res_wcs at 2.7 V
+   * - abstol 1 pA, shunt of 1e12 Ohm
+     - lost one run of two tried
+   * - abstol 10 pA
+     - lost hbt_bcs_res_wcs at 2.7 and 3.6 V on one extraction, 2 of 24
+   * - abstol 100 pA
+     - solved 48 of 48
+
+At tt and 2.7 V the tc bench at 100 pA lies within 9.2 uV of a run with
+reltol at 1e-6 at every point of the sweep, and at 1 pA within 0.85 uV. Over
+the 12 runs, 100 pA and 10 pA differ by at most 9.8 uV and 0.034 ppm/C.
+On the schematic at tt the tc bench prints the same figures to 12 digits with
+abstol at 1 pA, 100 pA, 100 nA and 1 uA, so a test of that bench on the
+schematic cannot tell the settings apart, and the check stands on the
+extracted runs above.
 
 The check of the technique
 --------------------------

@@ -4,7 +4,7 @@ The states bench
 benches/states.spice counts the DC states of bgr_core, so that a second state
 shows as a failed row rather than as an operating point that once lands on
 vout at vdd. bgr_core runs with tap joined to fb and the trims at the default
-code 19, as in bgr, and with the loop broken between ng and ngp.
+code 20, as in bgr, and with the loop broken between ng and ngp.
 
 - A ramp drives ngp through 1 Ohm from 1/16 of vdd below vss to 1/16 of vdd
   above vdd in 3 ms, while ng is left to the circuit. ng is tied to ngp only
@@ -37,7 +37,7 @@ one at every corner after extraction.
    * - ng
      - left to the circuit
    * - trim0 to trim4
-     - code 19
+     - code 20
 
 Normal operation
 ----------------
@@ -50,7 +50,7 @@ millivolts. The return falls through zero once, so the loop has one state.
 The table below is the grid of the ramp at tt after extraction, around its
 crossing. It comes from a copy of the bench that prints the grid, run on the
 extracted netlist of a ``signoff sim`` run of the six corners on the tree of
-f600964. Points count from 0 at 1/16 of vdd below vss. The
+f600964, at the earlier default code 19. Points count from 0 at 1/16 of vdd below vss. The
 return changes sign once over all 289 points, which is the printed
 stable_states. The bench printed a crossing at 2.62137 V, and the operating
 point landed at 2.62645 V.

@@ -4,7 +4,7 @@ Trim check of bgr_core
 bgr_core trims R1 with five bits at its vss end. Bit n shorts 2^n units of
 rppd, so code 0 leaves all 31 units in series with the cell's R1 and code 31
 none. A higher code therefore lowers E and vout. bgr holds the default code,
-which ``pavrefsizer centre`` placed between the two crossing corners.
+which ``pavrefsizer centre`` chose on the extracted bgr_core at both crossings.
 
 ``pavrefsizer check trim`` runs ``benches/trim_codes.spice`` once at the
 typical corner, 3.3 V and 27 C. It steps the code from 0 to 31 with the loop
