@@ -1,16 +1,12 @@
 import os
 import re
+import shutil
 from pathlib import Path
 
 from . import centre, spice
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "tc.spice"
-GUARD = ROOT / "benches" / "guard.inc"
-FIGURES = ["tc_ppm", "vout_27"]
 _MOS = re.compile(r"^(\s*\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+mos_)(\w+)(\s*)$", re.IGNORECASE | re.MULTILINE)
 _CELLS = re.compile(r"^\s*\.include\s+\.\./cells/\S+\s*$", re.IGNORECASE)
-_GUARD = re.compile(r"^(\s*\.include\s+)guard\.inc(\s*)$", re.IGNORECASE)
 
 
 class CrossingError(ValueError):
@@ -31,16 +27,11 @@ def header_at(text, process):
 
 
 # DECK
-def deck_text(header, netlist, bench=BENCH, guard=GUARD):
+def deck_text(header, netlist, bench=centre.BENCH):
+    # The guard stays a relative include, with a copy beside the deck as in centre
     title, *body = Path(bench).read_text().splitlines()
     lines = [title, f".include {Path(header).as_posix()}", f".include {Path(netlist).as_posix()}"]
-    for line in body:
-        if _CELLS.match(line):
-            continue
-        match = _GUARD.match(line)
-        if match:
-            line = f"{match.group(1)}{Path(guard).resolve().as_posix()}{match.group(2)}"
-        lines.append(line)
+    lines += [line for line in body if not _CELLS.match(line)]
     return "\n".join(lines) + "\n"
 
 
@@ -60,7 +51,8 @@ def run(header, netlist, folder):
         (work / "header.spice").write_text(header_at(text, process))
         deck = work / "tc.spice"
         deck.write_text(deck_text(work / "header.spice", netlist))
-        results[process] = spice.run(deck, work / "run", FIGURES)
+        shutil.copy(centre.GUARD, work)
+        results[process] = spice.run(deck, work / "run", centre.FIGURES)
     return results
 
 

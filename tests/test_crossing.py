@@ -55,12 +55,21 @@ def test_unknown_mos_corner_fails(tmp_path):
 
 
 # DECK
-def test_deck_takes_signoff_cells_and_an_absolute_guard(tmp_path):
+def test_deck_takes_signoff_cells_and_keeps_the_guard(tmp_path):
     text = crossing.deck_text(tmp_path / "header.spice", tmp_path / "cells.spice")
     assert "../cells/" not in text
     assert f".include {(tmp_path / 'header.spice').as_posix()}" in text.splitlines()[1]
-    assert f".include {crossing.GUARD.resolve().as_posix()}" in text.splitlines()
+    assert ".include guard.inc" in text.splitlines()
     assert text.count("dc temp") == 2
+
+
+def test_each_run_has_the_guard_beside_its_deck(tmp_path):
+    folder = tmp_path / "runs"
+    crossing.run(header(tmp_path), DIODE, folder)
+    for process in centre.PROCESSES:
+        assert (folder / f"mos_{process}" / "guard.inc").read_text() == centre.GUARD.read_text()
+        assert f".include {(folder / f'mos_{process}' / 'guard.inc').resolve().as_posix()}" in \
+            (folder / f"mos_{process}" / "run" / spice.DECK).read_text()
 
 
 # RUNS
