@@ -60,10 +60,13 @@ build/gds/bgr_core.gds: layout/bgr_core.py layout/bgr_cell.py $(LAYOUT_HELPERS) 
 build/gds/bgr.gds: layout/bgr.py layout/bgr_core.py layout/bgr_cell.py $(LAYOUT_HELPERS) $(DESIGN) cells/bgr_core.spice cells/bgr.spice
 	TMPDIR=$$(mktemp -d) $(KLAYOUT) -zz -r layout/bgr.py -rd design=$(DESIGN) -rd cells=cells -rd out=$@
 
-# The array is checked alone and once more inside the product block
+# The array is checked alone and once more inside the product block.
+# signoff's DRC runs the kit's LU.b, which passes an N+Activ shape that
+# reaches a tie anywhere, so each part of it is judged here.
 check-layout: $(GDS)
 	$(KLAYOUT) -zz -r layout/array_check.py -rd gds=build/gds/bgr_cell.gds -rd design=$(DESIGN)
 	$(KLAYOUT) -zz -r layout/array_check.py -rd gds=build/gds/bgr.gds -rd cell=bgr_cell -rd design=$(DESIGN)
+	for cell in $(CELLS); do $(KLAYOUT) -zz -r layout/latchup_check.py -rd gds=build/gds/$$cell.gds || exit 1; done
 
 # KIT LVS IN KLAYOUT
 LVS_RUNNER := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py

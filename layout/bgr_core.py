@@ -217,7 +217,7 @@ def nmos_row(layout, parts):
     for name in ("MBS", "MBG"):
         others += [single(layout, parts.take(device)) for device in sorted(parts.devices)
                    if device.startswith(name + "_")]
-    return Row("nmos", row_taps(layout, "nmos", [pulldown, cascodes] + others, "ptap", "vss"), thick=True)
+    return Row("nmos", row_taps(layout, "nmos", [pulldown, cascodes] + others, "ptap", "vss"), thick=True, tie=True)
 
 
 def pmos_row(layout, parts):

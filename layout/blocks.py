@@ -22,6 +22,10 @@ BAR_VIAS = 3
 # TAPS
 TAP_WIDTH = 1.0
 TAP_IMPLANT = 0.2
+# a row's tie strip below its foot, clear of the source straps' Metal1 there
+TIE_ACTIV = 0.6
+TIE_METAL_BOTTOM = 0.55
+TIE_METAL_CLEAR = 0.2
 
 # RESISTOR SEGMENTS
 SEGMENT_PITCH = 2.0
@@ -148,6 +152,23 @@ def tap(layout, name, kind, height, net):
     for y in points_along(0.3, height - 0.3, CONT_PITCH):
         draw.square(CONT, TAP_WIDTH / 2, y, CONT_SIZE)
     return Block(cell, [Terminal(net, TAP_WIDTH / 2, height - 0.5, 1, "up")], kind=kind)
+
+
+def tie_strip(draw, taps, y):
+    # A substrate tie along the foot of a row, from its first tap to its last,
+    # with a Metal1 riser into each. The taps between blocks leave the middle
+    # of a long-channel device more than 20 um from a tie (LU.b).
+    left = min(x for x, _ in taps)
+    right = max(x for x, _ in taps) + TAP_WIDTH
+    top = min(bottom for _, bottom in taps)
+    draw.box(ACTIV, left, y - TIE_ACTIV, right, top)
+    draw.box(PSD, left - TAP_IMPLANT, y - TIE_ACTIV - TAP_IMPLANT, right + TAP_IMPLANT, top + TAP_IMPLANT)
+    metal_bottom, metal_top = y - TIE_METAL_BOTTOM, y - TIE_METAL_CLEAR
+    draw.box(METAL1, left + 0.08, metal_bottom, right - 0.08, metal_top)
+    for x in points_along(left + 0.3, right - 0.3, CONT_PITCH):
+        draw.square(CONT, x, (metal_bottom + metal_top) / 2, CONT_SIZE)
+    for x, bottom in taps:
+        draw.box(METAL1, x + 0.08, metal_bottom, x + TAP_WIDTH - 0.08, bottom + 0.08)
 
 
 # RESISTOR SEGMENTS

@@ -1,3 +1,4 @@
+from blocks import tie_strip
 from draw import (METAL2, METAL3, METAL4, METALS, NWELL, PAD, THICK_GATE_OXIDE, VIA, VIAS, Drawing)
 
 # CHANNELS
@@ -33,12 +34,13 @@ SIGNAL = Wiring(TRACK, TRUNK, STUB, 1)
 
 
 class Row:
-    def __init__(self, name, blocks, gap=BLOCK_GAP, well=False, thick=False):
+    def __init__(self, name, blocks, gap=BLOCK_GAP, well=False, thick=False, tie=False):
         self.name = name
         self.blocks = blocks
         self.gap = gap
         self.well = well
         self.thick = thick
+        self.tie = tie
         self.offsets = []
         x = 0.0
         for block in blocks:
@@ -104,6 +106,9 @@ class Floor:
                 draw.box(NWELL, *box)
             if row.thick:
                 draw.box(THICK_GATE_OXIDE, *box)
+            if row.tie:
+                taps = [(dx, y0 + dy) for block, (dx, dy) in zip(row.blocks, row.offsets) if block.kind == "ptap"]
+                tie_strip(draw, taps, y0)
 
         # STUBS
         reach = [dict() for _ in channels]

@@ -1,9 +1,7 @@
-import os
 import random
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -14,6 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "layout"))
 
 import array_check  # noqa: E402
+from klayout_run import klayout  # noqa: E402
 
 # The first cut of the design point, so that the cases do not follow the committed one
 FIRST_CUT = CASES / "design_first_cut.toml"
@@ -22,19 +21,8 @@ K = 36
 RATIO = 8
 
 
-# KLAYOUT RUNS
-def klayout(*arguments, cwd=ROOT):
-    # The kit's PCell library preprocesses into a fixed file name in the
-    # temporary folder, so each run gets a folder of its own
-    with tempfile.TemporaryDirectory() as temporary:
-        environment = dict(os.environ, TMPDIR=temporary)
-        environment.setdefault("KLAYOUT_PATH", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
-        return subprocess.run(["klayout", "-zz", "-r", *arguments], cwd=cwd, env=environment,
-                              capture_output=True, text=True, timeout=120)
-
-
 def build(tree, gds, design=FIRST_CUT):
-    run = klayout("layout/bgr_cell.py", "-rd", f"design={design}", "-rd", f"out={gds}", cwd=tree)
+    run = klayout("layout/bgr_cell.py", "-rd", f"design={design}", "-rd", f"out={gds}", cwd=tree, timeout=120)
     assert run.returncode == 0 and gds.is_file(), run.stdout + run.stderr
     return gds
 
@@ -48,7 +36,7 @@ def planted(tmp_path, case, design=FIRST_CUT):
 
 def run_check(gds, design=FIRST_CUT, cell=None):
     options = ["-rd", f"cell={cell}"] if cell else []
-    return klayout("layout/array_check.py", "-rd", f"gds={gds}", "-rd", f"design={design}", *options)
+    return klayout("layout/array_check.py", "-rd", f"gds={gds}", "-rd", f"design={design}", *options, timeout=120)
 
 
 @pytest.fixture(scope="module")

@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, two commands do all the set-up and the
 
 | Command | What it does |
 |---|---|
-| `make` | installs the package in build/venv, writes the netlists from designs/bgr.toml, builds the three layouts, runs the array check and then `signoff run signoff/bgr.toml` |
+| `make` | installs the package in build/venv, writes the netlists from designs/bgr.toml, builds the three layouts, runs the array and latch-up checks and then `signoff run signoff/bgr.toml` |
 | `make fit` | `pavrefsizer fit` into build/fit, the VBE(T) fit of npn13G2 at three HBT corners, with a plot |
 | `make size` | `pavrefsizer size`, the hand sizing of the cell with the equation of each figure, the budgets and the hand margins of the inner loop |
 | `make check-relations` | `pavrefsizer check`, each relation's hand figure beside a simulation of the cell |
@@ -61,6 +61,7 @@ The project needs the `signoff` command, which judges DRC, LVS, extraction and e
 | Cell layout | layout/bgr_cell.py | KLayout generator, writes build/gds/bgr_cell.gds for any k that fills a unit, any ratio from 1 to 8 and any segment count |
 | Core and block layouts | layout/bgr_core.py, layout/bgr.py | build/gds/bgr_core.gds and bgr.gds, from the design point and the generated netlists |
 | Array check | layout/array_check.py | `make check-layout`, Q1 and Q2 by their emitter nets, on bgr_cell alone and on the bgr_cell inside bgr |
+| Latch-up check | layout/latchup_check.py | `make check-layout`, each part of N+Activ outside NWell within the kit's LU.b distance of a substrate tie, on all three cells |
 | Cell bench | benches/bgr_cell_ideal_loop.spice | the cell's E, vout and box TC with an ideal loop at the typical corner, run by tests/test_cell_zero_tc.py |
 | Layout faults | tests/faults/ | R1 opened and a collector short, both must fail LVS |
 
@@ -157,12 +158,13 @@ bgr_core takes each device from the netlist by name. A device that no step place
 | trim segments | the 31 rppd units of R1's trim in one chain, whose joints lead to the switches in the channel below |
 | cell and capacitors | bgr_cell, then Cc, the ng capacitor and the bias capacitor, each one cap_cmim |
 | divider and bias resistors | R4 and R5 interleaved, 29 and 40 rppd segments with a dummy at each end, and the rhigh of the cascode bias |
-| nmos | the pull-down's output, the cascodes as halves in the order MC1 MC2 MC2 MC1 between two dummies with a ptap between each two, then the bias, buffer and pull-down devices |
+| nmos | the pull-down's output, the cascodes as halves in the order MC1 MC2 MC2 MC1 between two dummies with a ptap between each two, then the bias, buffer and pull-down devices, with a substrate tie along the row's foot that joins its ptaps |
 | pmos | MP, the mirror as halves in the order MM1 MM2 MM2 MM1 between two dummies with an ntap between each two, then the copies of I and the start-up device, in one n-well |
 | filter, start-up and trim gate resistors | the long rhigh segments |
 
 - Every port of bgr_core is labelled on Metal4 at the bottom end of its trunk. bgr joins the trunks in pairs or groups with one Metal3 strap for each of its nets and labels vdd, vss and vout on those straps.
 - No wire of Metal1 to Metal4 crosses any cap_cmim, which a test checks on the GDS. The top plate leaves on TopMetal1 through a 3 x 3 array of TopVia1, since Magic reads a lone TopVia1 as a sliver.
+- MBD and MBS_1 are 40 um long, and ptaps between the blocks alone would leave the middle of each about 23 um from a tie, past the kit's rule LU.b. The tie along the nmos row's foot holds every part of them within 10 um of one. The kit's deck, which signoff's DRC runs, judges an N+Activ shape by whether it comes within reach of a tie anywhere, so it passes such a device. layout/latchup_check.py judges each part, with the distance read from the kit's rule file, and tests/test_latchup_check.py holds it to cases just inside and just past that distance, beside the side, the corner and the middle of a long device.
 - The taps are drawn from layers. The kit's ntap1 PCell carries a well label, and the kit's LVS deck then extracts a device between the tie and the well that the schematic lacks.
 - The kit's LVS runs with `--combine_devices`, since the layout draws halves and fingers where the schematic has one device. Its flat mode names a net after every label on it, so the core inside bgr carries no labels of its own. Otherwise tap and fb, or vss and the trim bits at 0, would form one net with several names and miss bgr's ports.
 
@@ -422,7 +424,7 @@ The kit's KLayout LVS deck removes devices whose terminals all sit on one net, o
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, runs the fit, the sizing and the relation checks, rebuilds the netlists and layouts from source, runs the array check, the netlist check and the kit's KLayout LVS, prints signoff/pending, runs `signoff run signoff/bgr.toml` whole and prints the cell report. It fails when any step fails.
+`.ci/run` installs what it uses, runs `make test`, runs the fit, the sizing and the relation checks, rebuilds the netlists and layouts from source, runs the array and latch-up checks, the netlist check and the kit's KLayout LVS, prints signoff/pending, runs `signoff run signoff/bgr.toml` whole and prints the cell report. It fails when any step fails.
 
 With the layouts, the spec group simulates the extracted netlists. The `.ci/run` of f600964 on a clean clone with an empty HOME, on this machine's eight cores, was green in 2659 s (44.3 minutes) and ended SIGNOFF OPEN on pm, settle_on and settle_off. Its 591 tests took 842 s and the spec group 1566 s. The `.ci/run` of 26945fd before it, without the states bench, was green in 3225 s, with 993 s of tests and 1952 s in the spec group, and gives the last column. A bench's core-seconds add the times of its runs, each from the run's deck to the last line of its log.
 
