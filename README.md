@@ -207,7 +207,7 @@ ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks a
 | idd | 80 uA | at most 68.4 uA at ff_hot and 3.6 V |
 | vce | 1.5 V | at most 1.27 V |
 | pm | 50 deg | 43.8 deg at ss_cold, 0 pF and 200 uA, 9 of 54 miss |
-| settle_on | 1000 ns | 1484 ns at ss_hot and 0 pF, 17 of 18 miss, against vout 2 us after the edge (Settling) |
+| settle_on | 1000 ns | 1484 ns at ss_hot and 0 pF, 17 of 18 miss (16 in the run of be6bdf6 below), against vout 2 us after the edge (Settling) |
 | settle_off | 1000 ns | 1881 ns at ss_cold and 100 pF, 11 of 18 miss, against vout 2 us after the edge (Settling) |
 | startup | 50 us | at most 9.3 us |
 | startup_preset, the project's | 50 us | at most 16.1 us |
@@ -216,6 +216,8 @@ ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks a
 | stable_states, the project's | exactly 1 | 1 at every corner |
 
 The line levels settle within 12.1 uV over the last 20 us of their holds, inside the guard's 30 uV. No run of the spec group went through ngspice's transient fallback. At hbt_bcs_res_wcs with no load, whose loop runs came through the fallback on the clean clones of bf9706f and 26945fd with 1 pA, pm reads 69.3, 60.2 and 53.7 deg at 0, 22 and 100 pF. The stretch rows read as follows. psrr misses with 2.8 to 9.5 dB at 1 MHz. noise reads 33.6 to 53.0 uV. tc_3sigma meets with 38.4 ppm/C, and vout_3sigma with 1.768 V. tc_default_mc misses at 26 of 60 samples, up to 61.6 ppm/C.
+
+A whole `signoff run` of be6bdf6, which adds the substrate tie along the nmos row, spent 2134 s in its spec group on eight cores beside other work, and missed pm, settle_on and settle_off alone. Its figures lie within 0.04 ppm/C of the table's tc, 0.07 ppm/C of tc_crossing and the crossing table below, 0.1 us of startup and 0.17 us of startup_preset, and read the same as the table at its precision on every other row and stretch row. settle_on at hbt_wcs_res_bcs and 100 pF read 999.9 ns, so 16 of its 18 conditions miss.
 
 The crossing bench runs the tc bench with the passives and HBT of each crossing corner and tt, ss and ff MOS, and the tc row holds the locked MOS corner. Together they give the box TC below after extraction, in ppm/C, from the same run.
 
