@@ -156,8 +156,8 @@ def tap(layout, name, kind, height, net):
 
 def tie_strip(draw, taps, y):
     # A substrate tie along the foot of a row, from its first tap to its last,
-    # with a Metal1 riser into each. The taps between blocks leave the middle
-    # of a long-channel device more than 20 um from a tie (LU.b).
+    # with a Metal1 riser into each. The taps between blocks alone leave the
+    # middle of a long-channel device beyond LU.b's reach of a tie.
     left = min(x for x, _ in taps)
     right = max(x for x, _ in taps) + TAP_WIDTH
     top = min(bottom for _, bottom in taps)

@@ -22,7 +22,7 @@ PWELL_BLOCK = (46, 21)
 RULES = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
 RULE = "LU_b"
 # The reach is a polygon inside its circle, whose sides come at most
-# 1 - cos(pi / CORNERS) of the limit short of it, under 2 nm at 20 um.
+# 1 - cos(pi / CORNERS) of the limit short of it, under 2 nm at the kit's.
 # A part just inside the limit may so be reported, never one outside it.
 CORNERS = 256
 
