@@ -424,6 +424,16 @@ The cell's box TC at tt, 32.7 ppm/C, lies well above both its hand figure and th
 
 The kit's KLayout LVS deck removes devices whose terminals all sit on one net, on the layout side only. `make lvs-klayout` therefore drops the same dummies from its copy of the schematic, as signoff's LVS does, and then the deck matches bgr_cell.
 
+## Known issues
+
+Faults against the kit's rules that signoff does not show stand here by name, with their figures.
+
+| Name | Figure |
+|---|---|
+| bgr:drc:bgr_core/LU.a and bgr:drc:bgr/LU.a | one part of MP's P+Activ, 0.38 x 0.73 um at the middle of its top edge, centred at (20.45, 330.83), lies up to 20.18 um from the nearest nSD tie, past LU.a's 20 um |
+
+We found the LU.a fault by running layout/latchup_check.py's reach on P+Activ inside NWell against its nSD ties, outside CI, on the layouts of 710fcd9. The ntaps of the pmos row stand 6 um tall beside MP, whose Activ is 10 um tall, so its top edge's middle lies just out of reach. The check judges LU.b alone, and nothing gates LU.a yet.
+
 ## CI
 
 `.ci/run` installs what it uses, runs `make test`, runs the fit, the sizing and the relation checks, rebuilds the netlists and layouts from source, runs the array and latch-up checks, the netlist check and the kit's KLayout LVS, prints signoff/pending, runs `signoff run signoff/bgr.toml` whole and prints the cell report. It fails when any step fails.
