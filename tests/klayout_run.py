@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import tempfile
 from pathlib import Path
@@ -14,3 +15,9 @@ def klayout(*arguments, cwd=ROOT, timeout=300):
         environment.setdefault("KLAYOUT_PATH", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
         return subprocess.run(["klayout", "-zz", "-r", *arguments], cwd=cwd, env=environment,
                               capture_output=True, text=True, timeout=timeout)
+
+
+def copy_tree(tree, folders=("layout", "designs", "cells")):
+    for folder in folders:
+        shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return tree

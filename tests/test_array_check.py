@@ -1,5 +1,4 @@
 import random
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "layout"))
 
 import array_check  # noqa: E402
-from klayout_run import klayout  # noqa: E402
+from klayout_run import copy_tree, klayout  # noqa: E402
 
 # The first cut of the design point, so that the cases do not follow the committed one
 FIRST_CUT = CASES / "design_first_cut.toml"
@@ -28,8 +27,7 @@ def build(tree, gds, design=FIRST_CUT):
 
 
 def planted(tmp_path, case, design=FIRST_CUT):
-    for folder in ("layout", "designs"):
-        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    copy_tree(tmp_path, ("layout", "designs"))
     subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / f"{case}.patch")], cwd=tmp_path, check=True)
     return build(tmp_path, tmp_path / "bgr_cell.gds", design)
 

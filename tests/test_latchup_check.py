@@ -1,7 +1,6 @@
 import json
 import math
 import random
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "layout"))
 
 import latchup_check  # noqa: E402
-from klayout_run import klayout  # noqa: E402
+from klayout_run import copy_tree, klayout  # noqa: E402
 
 LIMIT = latchup_check.limit_um()
 ACTIV = (1, 0)
@@ -132,8 +131,7 @@ def test_activ_under_nsd_block_is_not_judged(tmp_path):
 
 # BUILT LAYOUT
 def build_core(tree, patch=None):
-    for folder in ("layout", "designs", "cells"):
-        shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    copy_tree(tree)
     if patch:
         subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / f"{patch}.patch")], cwd=tree, check=True)
     run = klayout("layout/bgr_core.py", "-rd", "design=designs/bgr.toml", "-rd", "netlist=cells/bgr_core.spice",

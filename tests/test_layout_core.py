@@ -1,11 +1,10 @@
-import os
-import shutil
-import subprocess
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+import klayout_run
+from klayout_run import copy_tree
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE_PORTS = {"vdd", "vss", "vout", "tap", "fb", "ng", "ngp", "trim0", "trim1", "trim2", "trim3", "trim4"}
@@ -15,17 +14,7 @@ MIM = (36, 0)
 
 def klayout(tree, script, **values):
     options = [item for key, value in values.items() for item in ("-rd", f"{key}={value}")]
-    with tempfile.TemporaryDirectory() as temporary:
-        environment = dict(os.environ, TMPDIR=temporary)
-        environment.setdefault("KLAYOUT_PATH", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
-        return subprocess.run(["klayout", "-zz", "-r", f"layout/{script}", *options], cwd=tree, env=environment,
-                              capture_output=True, text=True, timeout=300)
-
-
-def copy_tree(tmp_path):
-    for folder in ("layout", "designs", "cells"):
-        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    return tmp_path
+    return klayout_run.klayout(f"layout/{script}", *options, cwd=tree)
 
 
 @pytest.fixture(scope="module")
