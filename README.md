@@ -201,7 +201,7 @@ ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks a
 |---|---|---|
 | vout | 1.755 to 1.845 V | 1.777 to 1.811 V |
 | vout_mc | 1.755 to 1.845 V | 1.779 to 1.807 V |
-| tc, at 2.7 and 3.6 V | 40 ppm/C | at most 37.6 ppm/C at hbt_wcs_res_bcs and 3.6 V, 37.4 at hbt_bcs_res_wcs and 2.7 V, 11.3 to 12.7 at tt |
+| tc, at 2.7 and 3.6 V, no load at vout | 40 ppm/C | at most 37.6 ppm/C at hbt_wcs_res_bcs and 3.6 V, 37.4 at hbt_bcs_res_wcs and 2.7 V, 11.3 to 12.7 at tt. With a DC load of 200 uA the box TC misses 40 ppm/C at hbt_bcs_res_wcs and 2.7 V |
 | tc_mc | 40 ppm/C | at most 33.9 ppm/C at sample 7 |
 | line | 3 mV | at most 2.24 mV at hbt_wcs_res_bcs |
 | idd | 80 uA | at most 68.4 uA at ff_hot and 3.6 V |
@@ -211,7 +211,7 @@ ngspice's first Newton solve fails on bgr from a cold start, and its fallbacks a
 | settle_off | 1000 ns | 1881 ns at ss_cold and 100 pF, 11 of 18 miss, against vout 2 us after the edge (Settling) |
 | startup | 50 us | at most 9.3 us |
 | startup_preset, the project's | 50 us | at most 16.1 us |
-| tc_crossing, the project's, 12 runs | 40 ppm/C | at most 38.5 ppm/C at hbt_wcs_res_bcs with ff MOS and 3.6 V |
+| tc_crossing, the project's, 12 runs, no load at vout | 40 ppm/C | at most 38.5 ppm/C at hbt_wcs_res_bcs with ff MOS and 3.6 V |
 | tc_trim_mc, the project's | 40 ppm/C | at most 23.2 ppm/C at hbt_bcs_res_wcs sample 18 |
 | stable_states, the project's | exactly 1 | 1 at every corner |
 
@@ -219,7 +219,7 @@ The line levels settle within 12.1 uV over the last 20 us of their holds, inside
 
 A whole `signoff run` of be6bdf6, which adds the substrate tie along the nmos row, spent 2134 s in its spec group on eight cores beside other work, and missed pm, settle_on and settle_off alone. Its figures lie within 0.04 ppm/C of the table's tc, 0.07 ppm/C of tc_crossing and the crossing table below, 0.1 us of startup and 0.17 us of startup_preset, and read the same as the table at its precision on every other row and stretch row. settle_on at hbt_wcs_res_bcs and 100 pF read 999.9 ns, so 16 of its 18 conditions miss.
 
-The crossing bench runs the tc bench with the passives and HBT of each crossing corner and tt, ss and ff MOS, and the tc row holds the locked MOS corner. Together they give the box TC below after extraction, in ppm/C, from the same run.
+The crossing bench runs the tc bench with the passives and HBT of each crossing corner and tt, ss and ff MOS, and the tc row holds the locked MOS corner. Together they give the box TC below after extraction with no load at vout, in ppm/C, from the same run. The specification binds the tc row without a load, and the load of 0 to 200 uA belongs to the pm and settling rows.
 
 | Crossing | MOS | 2.7 V | 3.6 V |
 |---|---|---|---|
